@@ -1,0 +1,123 @@
+CHRYS stop: EN falls at eight phases of one CLK period
+.include ../spice/chrys.spice
+
+.param dctl=0.974
+.csparam vhalf={vdd/2}
+.csparam vsupply={vdd}
+
+* supplies, the reference and EN driver on their own
+VDD VDD 0 {vdd}
+VAUX VAUX 0 {vdd}
+VREFS VREFS 0 {vdd}
+
+IREF VREFS IREF 20u
+RREF VREFS IREF 10meg
+CREF VREFS IREF 0.2p
+
+VDROP VDD VCS {dctl}
+RCTRL VCS VCTRL 10k
+
+VENB ENB 0 pulse({vdd} 0 5n 100p 100p 35n 1)
+XEN ENB 0 0 VAUX VAUX EN sky130_fd_sc_hd__inv_1
+
+XCHRYS VDD 0 EN IREF VCTRL CLK chrys
+CLOAD CLK 0 100f
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.control
+set num_threads=1
+let minhigh = 1
+let minlow = 1
+let stuck = 0
+let phase = 0
+let period = 0
+let reference = 0
+let width = 0
+let tstop = 0
+let tend = 0
+let stophigh = 1
+
+save v(clk) v(en)
+
+* three-step search on the drop D, the last run gives the period and a reference edge
+let target = 400e6
+let gain = 0.9e9
+let dnow = 0.974
+let dprev = 0
+let fprev = 0
+let step = 0
+let fnow = 0
+while step < 3
+  alter @vdrop[dc] = dnow
+  tran 5p 70n
+  meas tran ta when v(clk)=$&vhalf rise=1 td=30n
+  meas tran tb when v(clk)=$&vhalf rise=5 td=30n
+  let fnow = 4/(tb - ta)
+  let period = (tb - ta)/4
+  let reference = tb
+  if step > 0
+    if abs(dnow - dprev) > 2e-3
+      let gain = (fnow - fprev)/(dnow - dprev)
+    end
+  end
+  let dprev = dnow
+  let fprev = fnow
+  if step < 2
+    let dnow = dnow + (target - fnow)/gain
+  end
+  echo "search: D = $&dprev f = $&fnow"
+  let step = step + 1
+end
+let period_ns = period*1e9
+echo "period_ns = $&period_ns"
+
+* The ring restarts the same way after every EN, so a later fall of EN
+* moves it along the CLK period.
+while phase < 8
+  let width = reference + phase*period/8 - 5.1e-9
+  alter @venb[pulse] = [ $&vsupply 0 5e-9 1e-10 1e-10 $&width 1 ]
+  let tstop = width + 15e-9
+  tran 5p $&tstop
+  meas tran tlast when v(clk)=$&vhalf rise=last
+  let tend = tstop - 1e-10
+  meas tran final find v(clk) at=$&tend
+  if final > vhalf
+    let stuck = stuck + 1
+  end
+  let k = 1
+  let rising = 0
+  while rising < tlast
+    meas tran rising when v(clk)=$&vhalf rise=$&k
+    meas tran falling when v(clk)=$&vhalf fall=1 td=$&rising
+    if falling - rising < minhigh
+      let minhigh = falling - rising
+    end
+    if rising > tlast - 1e-12
+      if falling - rising < stophigh
+        let stophigh = falling - rising
+      end
+    end
+    if rising < tlast
+      meas tran nextrise when v(clk)=$&vhalf rise=1 td=$&falling
+      if nextrise - falling < minlow
+        let minlow = nextrise - falling
+      end
+    end
+    let k = k + 1
+  end
+  let phase = phase + 1
+end
+
+let min_high_ns = minhigh*1e9
+let min_low_ns = minlow*1e9
+let last_high_ns = stophigh*1e9
+echo "stuck_high = $&stuck"
+echo "min_high_ns = $&min_high_ns"
+echo "min_low_ns = $&min_low_ns"
+echo "last_high_ns = $&last_high_ns"
+.endc
+.end
