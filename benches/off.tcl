@@ -125,7 +125,8 @@ proc off::lowvt_devices {devices} {
     return $found
 }
 
-# Count devices with more than half the supply across any two terminals.
+# Count devices whose channel holds more than half the supply. Only drain and source count, because a device
+# with its gate across the supply but its channel shorted is a closed switch, not part of the off path.
 proc off::count_blocking {devices voltages vdd} {
     set count 0
     foreach device $devices {
@@ -136,8 +137,8 @@ proc off::count_blocking {devices voltages vdd} {
             }
             lappend levels [dict get $voltages $node]
         }
-        set spread [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
-        if {$spread > $vdd / 2.0} {
+        set across [expr {abs([lindex $levels 0] - [lindex $levels 2])}]
+        if {$across > $vdd / 2.0} {
             incr count
         }
     }

@@ -17,7 +17,7 @@ CREF VREFS IREF 0.2p
 VDROP VDD VCS {dctl}
 RCTRL VCS VCTRL 10k
 
-VENB ENB 0 pulse({vdd} 0 5n 100p 100p 35n 1)
+VENB ENB 0 pulse({vdd} 0 5n 100p 100p 1 2)
 XEN ENB 0 0 VAUX VAUX EN sky130_fd_sc_hd__inv_1
 
 XCHRYS VDD 0 EN IREF VCTRL CLK chrys
@@ -53,9 +53,9 @@ let step = 0
 let fnow = 0
 while step < 3
   alter @vdrop[dc] = dnow
-  tran 5p 70n
-  meas tran ta when v(clk)=$&vhalf rise=1 td=30n
-  meas tran tb when v(clk)=$&vhalf rise=5 td=30n
+  tran 5p 100n
+  meas tran ta when v(clk)=$&vhalf rise=1 td=40n
+  meas tran tb when v(clk)=$&vhalf rise=5 td=40n
   let fnow = 4/(tb - ta)
   let period = (tb - ta)/4
   let reference = tb

@@ -63,11 +63,11 @@ while step < 5
   let dprev = dnow
   let fprev = fnow
   let dnow = dnow + (target - fnow)/gain
-  if dnow > 1.35
-    let dnow = 1.35
+  if dnow > 1.4
+    let dnow = 1.4
   end
-  if dnow < 0.8
-    let dnow = 0.8
+  if dnow < 0.6
+    let dnow = 0.6
   end
   echo "search: D = $&dprev f = $&fnow gain = $&gain"
   let step = step + 1
@@ -112,13 +112,16 @@ let trise = edges[last]
 let tnext = edges[last+1]
 meas tran tfall when v(clk)=$&vhalf fall=1 td=$&trise
 meas tran idd avg i(vdd) from=$&tstart to=$&tlast
-meas tran clkmax max v(clk) from=$&tstart to=$&tlast
-meas tran clkmin min v(clk) from=$&tstart to=$&tlast
+* swing from mid-phase levels, so overshoot past the rails never counts
+let tmidhigh = (trise + tfall)/2
+let tmidlow = (tfall + tnext)/2
+meas tran clkhigh find v(clk) at=$&tmidhigh
+meas tran clklow find v(clk) at=$&tmidlow
 
 let settle_ns = settle*1e9
 let duty_pct = 100*(tfall - trise)/(tnext - trise)
 let power_mw = -idd*vsupply*1e3
-let swing_pct = 100*(clkmax - clkmin)/vsupply
+let swing_pct = 100*(clkhigh - clklow)/vsupply
 let filter_error_mv = ferror*1e3
 let freq_mhz = fsettled*1e-6
 let gain_ghz_per_v = gain*1e-9

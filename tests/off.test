@@ -29,6 +29,16 @@ test off-count-2 {half the supply exactly does not count} -body {
     off::count_blocking [lowvt_in off_cells.spice] $voltages 1.8
 } -result 0
 
+test off-count-3 {a closed switch with its gate across the supply does not count} -body {
+    set voltages {0 0 vdd 1.8 en 0 clk 0}
+    off::count_blocking [lowvt_in off_switches.spice] $voltages 1.8
+} -result 0
+
+test off-count-4 {drain high and source high both count} -body {
+    set voltages {0 0 vdd 1.8 en 1.8 clk 1.8}
+    off::count_blocking [lowvt_in off_switches.spice] $voltages 1.8
+} -result 2
+
 test off-missing-1 {a missing netlist fails} -body {
     off::read_subckts [list [file join $cases no_such_netlist.spice]]
 } -returnCodes error -match glob -result {cannot read netlist*}
