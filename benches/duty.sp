@@ -23,10 +23,7 @@ XEN ENB 0 0 VAUX VAUX EN sky130_fd_sc_hd__inv_1
 XCHRYS VDD 0 EN IREF VCTRL CLK chrys
 CLOAD CLK 0 100f
 
-.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
-X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-.ends
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .control
 set num_threads=1

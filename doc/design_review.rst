@@ -86,3 +86,51 @@ First review
      - none
      - kept as published, so the corner is f_1/f c0^2 / (4 Gamma_rms^2)
      - corner known answer in the ISF tests (160 kHz)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 12 22 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 control filter at power-up
+     - With VDD ramping to 1.62 V in 1 us and EN high, the 2.2 us filter leaves the filtered D near 0.27 V at the
+       ramp's end, because a real source can't pull VCTRL below VSS. EN raised 1 us after power-up also meets an
+       unsettled control.
+     - blocks startup, settle
+     - the filter resistor is bypassed while EN is low, and by a power-up timer for about 1 us after a fast ramp;
+       the startup bench keeps the control source at or above VSS
+     - startup bench (ramp case, vctrl_min_v). The filtered D reaches 0.76 V at the ramp's end, so a clock
+       started through a ramp with EN high is not within 1% for about 1 us; EN must be held low while VDD ramps.
+       A ramp slower than about 5 us outlasts the timer, and no row covers it yet.
+   * - R2 EN falling cuts a CLK pulse
+     - EN falling just after CLK rises clamps DCLK at once and sends a 100 to 200 ps pulse into the tile's tree.
+     - blocks the tile's state
+     - EN passes through a latch that is transparent only while the internal clock is low, and DCLK is that clock
+       AND the latched enable, which also drives the power-down
+     - stop bench, rows stop_last_high and stop_stuck
+   * - R3 VBN capacitance of long tails
+     - Tails 2 um long with a saturation voltage of 0.15 V put about 9 pF on VBN, which 80 uA slews in over 50 ns.
+     - blocks settle
+     - tails 0.5 um long in ring and replicas (about 2 pF on VBN), OTA tail at three times IOTA
+     - top and startup benches (settle rows). The flicker cost shows in the pn bench, where the replica tails
+       give 70% of the bias-line noise at 1 MHz.
+   * - R4 loop margin, settling and duty only at 400 MHz
+     - At the slow end of ss_cold the replica pole falls and the margin could drop near 33 degrees while the row
+       reports the 400 MHz value.
+     - risks phase_margin, settle, duty
+     - pm, settling and duty are run at both span ends too
+     - rows phase_margin_slow, phase_margin_fast, settle_slow, settle_fast, duty_slow, duty_fast
+   * - R5 OTA kick on the filtered control
+     - At EN the OTA's common source rises from VSS, and the input device's charge lands on the filtered
+       control, which recovers with 2.2 us, after the bench has stopped.
+     - risks settle
+     - the top bench corrects its reference by the filtered control's remaining error times the measured gain;
+       the bypass switch's release charge offsets part of the OTA's kick
+     - top bench, figure filter_error_mv (about 1 mV against 3.3 mV for 1% of 400 MHz)

@@ -56,3 +56,23 @@ runt but locked the converter at ss_cold (0.5 um) and at tt (0.3 um). It stays a
 
 **Duty cycle 51.4% at tt.** The NOR's series PMOS skewed the edges. Duty moves by 3.4% per um of that device's
 width (duty bench, 20 samples), and 1.5 um centres it.
+
+Phase noise
+-----------
+
+**Estimate -84.75 dBc/Hz at 1 MHz against -92 (pn bench at tt; -88.3 at ss_cold and -84.66 at ff_hot).** The
+ring's own devices give -98.6 dBc/Hz (white) and -103.6 (flicker), but noise on the bias lines gives -85.0.
+VBN carries 15.5 nV/rtHz and VBP 94 nV/rtHz at 1 MHz, against gains of 2.8 and -0.3 GHz/V. A .noise run of the
+whole circuit at tt with the frequency gains as output puts 70% of that noise on the replica tails' flicker and
+25% on the OTA's NMOS mirror. The tails are 0.5 um long so that VBN, at about 2 pF, slews within the settling
+budget. This is the first design run against the phase-noise row, and the row stays open.
+
+Benches
+-------
+
+**The pn bench stopped at ss_cold and ff_hot.** Its search ran only over the control span, and 400 MHz lies
+outside the span at both corners (D = 1.23 V at ss_cold, 0.75 V at ff_hot). The search now runs from D = 0.70 to
+1.45 V, and a copy whose ring has not started counts as 0 Hz.
+
+**CLK swing read 105% of VDD.** The top bench took the swing from the peaks of CLK, which overshoot the rails on
+each edge. It now reads the levels at the middle of the high and low phases.

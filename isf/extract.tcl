@@ -5,7 +5,8 @@ namespace eval extract {
     variable top spice/chrys.spice
     variable target 400e6
     # D_slow to D_fast
-    variable span {0.90 0.98 1.06 1.14 1.22}
+    # The search reaches past the control span, because the estimate is for 400 MHz wherever that lies.
+    variable grid {0.70 0.85 1.00 1.15 1.30 1.45}
     variable settle 50e-9
     variable orbit_settle 80e-9
     variable charge_fraction 0.01
@@ -124,6 +125,19 @@ proc extract::is_mosfet {model} {
     return [regexp {^sky130_fd_pr__[np]fet} $model]
 }
 
+# Nodes through a port map, ground kept as 0 and inner nodes given a prefix
+proc extract::map_nodes {nodes map prefix} {
+    lmap node $nodes {
+        if {[dict exists $map $node]} {
+            dict get $map $node
+        } elseif {$node in {0 gnd}} {
+            string cat 0
+        } else {
+            string cat $prefix $node
+        }
+    }
+}
+
 # Devices of a subcircuit with ngspice's flattened node names
 proc extract::flatten {library cell map path} {
     lassign [dict get $library $cell] ports body
@@ -132,16 +146,7 @@ proc extract::flatten {library cell map path} {
         lassign [element $line] name nodes rest parameters
         if {[string index $name 0] ne "x"} continue
         set model [lindex $rest 0]
-        set mapped {}
-        foreach node $nodes {
-            if {[dict exists $map $node]} {
-                lappend mapped [dict get $map $node]
-            } elseif {$node in {0 gnd}} {
-                lappend mapped 0
-            } else {
-                lappend mapped "$path.$node"
-            }
-        }
+        set mapped [map_nodes $nodes $map "$path."]
         if {[dict exists $library $model]} {
             set child [dict create]
             foreach port [lindex [dict get $library $model] 0] node $mapped {
@@ -218,16 +223,7 @@ proc extract::copy {tag args} {
 
     foreach line $body {
         lassign [element $line] name nodes rest parameters
-        set mapped {}
-        foreach node $nodes {
-            if {[dict exists $bench $node]} {
-                lappend mapped [dict get $bench $node]
-            } elseif {$node in {0 gnd}} {
-                lappend mapped 0
-            } else {
-                lappend mapped "${tag}_$node"
-            }
-        }
+        set mapped [map_nodes $nodes $bench "${tag}_"]
         set instance "[string index $name 0]${tag}_[string range $name 1 end]"
         if {$name eq [dict get $design ring instance]} {
             foreach pin {vbn vbp} {
@@ -541,13 +537,13 @@ proc extract::copy_nets {tag} {
 # Steps
 
 proc extract::search {} {
-    variable span
+    variable grid
     variable settle
     variable target
     set body {}
     set saves {}
     set index 0
-    foreach drop $span {
+    foreach drop $grid {
         lappend body {*}[copy s$index drop $drop]
         lappend saves "v([node s$index p2])" "v([node s$index n2])"
         incr index
@@ -557,11 +553,18 @@ proc extract::search {} {
     simulate [list [deck search "* control search at 400 MHz" $body $control]]
     set vectors [rawfile [file join $extract::work search.raw]]
     set frequencies {}
-    for {set k 0} {$k < [llength $span]} {incr k} {
-        lappend frequencies [frequency $vectors s$k 0]
+    # a copy that stopped near threshold counts as 0 Hz, below the target
+    for {set k 0} {$k < [llength $grid]} {incr k} {
+        if {[catch {frequency $vectors s$k 0} f]} {
+            if {![string match "*did not oscillate*" $f]} {
+                error $f
+            }
+            set f 0.0
+        }
+        lappend frequencies $f
     }
     set previous {}
-    foreach drop $span f $frequencies {
+    foreach drop $grid f $frequencies {
         if {$previous ne ""} {
             lassign $previous d0 f0
             if {($f0 - $target) * ($f - $target) <= 0 && $f != $f0} {
@@ -572,8 +575,8 @@ proc extract::search {} {
         }
         set previous [list $drop $f]
     }
-    error [format "400 MHz lies outside the control span (%s MHz at D = %s V)" \
-        [join [lmap f $frequencies {format %.1f [expr {$f / 1e6}]}] ", "] [join $span ", "]]
+    error [format "400 MHz lies outside the search grid (%s MHz at D = %s V)" \
+        [join [lmap f $frequencies {format %.1f [expr {$f / 1e6}]}] ", "] [join $grid ", "]]
 }
 
 # One steady orbit with the VBN and VBP sensitivities and the node capacitance

@@ -1,4 +1,4 @@
-# Writes the CHRYS analog schematics into xschem/ (chrys_delay, chrys_ring, chrys_bias, chrys_mirror)
+# Writes the CHRYS schematics into xschem/ (chrys_delay, chrys_ring, chrys_bias, chrys_mirror, chrys_d2s, chrys_driver)
 package require Tcl 8.6
 
 set output [file join [file dirname [file dirname [file normalize [info script]]]] xschem]
@@ -11,6 +11,7 @@ set pins {
     res {P 0 -30 M 0 30 B -20 0}
     mim {c0 0 -30 c1 0 30}
     cap {p 0 -30 m 0 30}
+    flop {CLK -90 -20 D -90 0 RESET_B -90 20 Q 90 -20}
 }
 set symbols {
     nfet_01v8 {sky130_fd_pr/nfet_01v8.sym nfet}
@@ -23,11 +24,14 @@ set delay_pins {
     VBN -80 20 VBP -80 40 VDD 80 20 VSS 80 40
 }
 set junctions {ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'"}
+set single_junctions {ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"}
 
 # Sheet building
-proc begin {} {
+# A sheet begun with "single" writes one-finger devices with the plain W terms that the converter
+# and driver use. Both forms give the same areas.
+proc begin {{style fingers}} {
     global sheet banner
-    set sheet [dict create labels 0 slots 0 ports 0 lines {
+    set sheet [dict create labels 0 slots 0 ports 0 style $style lines {
         {v {xschem version=3.4.5 file_version=1.2}} {G {}} {K {}} {V {}} {S {}} {E {}}
     }]
     emit [format {T {%s} -400 -80 0 0 0.3 0.3 {}} $banner]
@@ -76,11 +80,15 @@ proc note {x y text} {
 
 # Devices
 proc mos {name model width length fingers nets reason} {
-    global pins symbols junctions
+    global pins symbols junctions single_junctions sheet
     lassign [place] x y
     lassign [dict get $symbols $model] symbol kind
+    set areas $junctions
+    if {$fingers == 1 && [dict get $sheet style] eq "single"} {
+        set areas $single_junctions
+    }
     emit [format {C {%s} %d %d 0 0 {name=%s W=%s L=%s nf=%d mult=1 %s nrd=0 nrs=0 sa=0 sb=0 sd=0 model=%s spiceprefix=X}} \
-        $symbol $x $y $name $width $length $fingers $junctions $model]
+        $symbol $x $y $name $width $length $fingers $areas $model]
     foreach pin {D G S B} net $nets {
         dict set byname $pin $net
     }
@@ -88,6 +96,11 @@ proc mos {name model width length fingers nets reason} {
         label [expr {$x + $dx}] [expr {$y + $dy}] [dict get $byname $pin] [expr {$dx >= 0}]
     }
     note $x $y $reason
+}
+
+proc inverter {name input output nwidth pwidth reason {length 0.15}} {
+    mos MN$name nfet_01v8 $nwidth $length 1 [list $output $input VSS VSS] $reason
+    mos MP$name pfet_01v8 $pwidth $length 1 [list $output $input VDD VDD] $reason
 }
 
 proc device {kind symbol properties nets reason} {
@@ -110,6 +123,11 @@ proc mim {name width length nets reason} {
 
 proc cap {name value nets reason} {
     device cap capa.sym "name=$name m=1 value=$value" $nets $reason
+}
+
+proc flop {name nets reason} {
+    device flop sky130_stdcells/dfrtp_1.sym \
+        "name=$name VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__" $nets $reason
 }
 
 proc delay {name nets reason} {
@@ -259,3 +277,96 @@ mos MOFFGATE pfet_01v8 0.42 0.15 1 {PGATE EN VDD VDD} "parks the PMOS gate at VD
 mos MINVP pfet_01v8 1 0.15 1 {ENB EN VDD VDD} "enable inverter, small load"
 mos MINVN nfet_01v8 0.5 0.15 1 {ENB EN VSS VSS} "enable inverter, small load"
 finish chrys_mirror
+
+# Converter
+begin single
+ports {
+    ipin INP ipin INN ipin ID2S ipin EN opin ENL opin DCLK opin VBD
+    iopin VDD iopin VSS
+}
+
+# Tail bias
+mos MDIODE nfet_01v8 2 0.5 1 {ID2S VBD VSS VSS} "tail diode, same size as the tails"
+res RGATE 0.35 2.2 {ID2S VBD VSS} "gate line, carries no DC current"
+mos MCLAMP nfet_01v8 0.42 0.15 1 {VBD ENLB VSS VSS} "holds VBD at 0 V when off"
+
+# Converters, OA in phase with INP - INN and B with its inputs swapped
+foreach {side plus minus} {A INP INN B INN INP} {
+    mos M${side}1 nfet_01v8 4 0.15 2 [list D$side $plus T$side VSS] "input pair, copied by the ring dummies"
+    mos M${side}2 nfet_01v8 4 0.15 2 [list O$side $minus T$side VSS] "input pair, copied by the ring dummies"
+    mos M${side}TAIL nfet_01v8 2 0.5 1 [list T$side VBD VSS VSS] "tail 40 uA, long for output resistance"
+    mos M${side}D pfet_01v8 1.5 0.15 1 [list D$side D$side VDD VDD] "mirror diode, short for a fast pole"
+    mos M${side}O pfet_01v8 1.5 0.15 1 [list O$side D$side VDD VDD] "mirror output"
+    mos M${side}OFF pfet_01v8 0.42 0.15 1 [list D$side ENL VDD VDD] "shuts the mirror when off"
+    mos M${side}TOFF pfet_01v8 0.42 0.15 1 [list T$side ENL VDD VDD] "lifts the tail node when off to cut the pair"
+}
+
+# Cross-coupled pair
+# Footed by ENL, so both outputs float high when off and no path is left through the input pairs.
+foreach {from to} {A B B A} {
+    mos MNX$from$to nfet_01v8 0.42 1.0 1 [list O$to O$from FOOT$to VSS] "weak, long channel, under half the converter current"
+    mos MPX$from$to pfet_01v8 1.0 1.0 1 [list O$to O$from VDD VDD] "weak, long channel, under half the converter current"
+    mos MFOOT$to nfet_01v8 0.84 0.15 1 [list FOOT$to ENL VSS VSS] "opens the pair when off"
+}
+
+# Internal clock, low when off
+mos MPG1 pfet_01v8 1.5 0.15 1 {GM ENLB VDD VDD} "series pair, width sets the duty cycle"
+mos MPG2 pfet_01v8 1.5 0.15 1 {CKA OA GM VDD} "series pair, width sets the duty cycle"
+mos MNG1 nfet_01v8 0.42 0.15 1 {CKA OA VSS VSS} "small, light load on OA"
+mos MNG2 nfet_01v8 0.42 0.15 1 {CKA ENLB VSS VSS} "holds the clock low when off"
+inverter 3 CKA CK3 0.42 1.0 "delay, ENL settles before CKB rises"
+inverter 4 CK3 CK4 0.42 1.0 "delay"
+inverter 5 CK4 CK5 0.42 1.0 "delay"
+inverter 6 CK5 CKB 0.42 1.0 "delayed clock for the gate"
+
+# Latch enable, high while CKA and CKB are both low
+mos MPNOR1 pfet_01v8 2 0.15 1 {NORM CKA VDD VDD} "series pair, twice width"
+mos MPNOR2 pfet_01v8 2 0.15 1 {LEN CKB NORM VDD} "series pair, twice width"
+mos MNNOR1 nfet_01v8 0.42 0.15 1 {LEN CKA VSS VSS} "minimum"
+mos MNNOR2 nfet_01v8 0.42 0.15 1 {LEN CKB VSS VSS} "minimum"
+inverter LENB LEN LENB 0.42 1 "complement for the gates"
+
+# Enable latch
+mos MNTGIN nfet_01v8 0.42 0.15 1 {X LEN EN VSS} "input gate"
+mos MPTGIN pfet_01v8 0.42 0.15 1 {X LENB EN VDD} "input gate"
+inverter X X ENLB 0.42 1 "latch forward"
+inverter FB ENLB XF 0.42 0.42 "weak feedback"
+mos MNTGFB nfet_01v8 0.42 0.15 1 {X LENB XF VSS} "feedback gate"
+mos MPTGFB pfet_01v8 0.42 0.15 1 {X LEN XF VDD} "feedback gate"
+inverter ENL ENLB ENL 0.84 2 "drives the mirror and bias power-down"
+
+# Start-up hold
+# The restore pair wakes in a random state and can cut the first CKA cycle short, so the gate is
+# held closed until the second CKA edge. RUN passes a latch like the enable latch, so the gate
+# still changes only while the clock is low.
+flop XRUN1 {CKA VDD ENL RUN1} "kit cell, for its characterized clear and recovery"
+flop XRUN2 {CKA RUN1 ENL RUN} "kit cell, gives the first one a cycle to settle"
+mos MNTGRUN nfet_01v8 0.42 0.15 1 {RUNX LEN RUN VSS} "input gate"
+mos MPTGRUN pfet_01v8 0.42 0.15 1 {RUNX LENB RUN VDD} "input gate"
+inverter RUNX RUNX RUNLB 0.42 1 "latch forward"
+inverter RUNFB RUNLB RUNXF 0.42 0.42 "weak feedback"
+mos MNTGRUNFB nfet_01v8 0.42 0.15 1 {RUNX LENB RUNXF VSS} "feedback gate"
+mos MPTGRUNFB pfet_01v8 0.42 0.15 1 {RUNX LEN RUNXF VDD} "feedback gate"
+inverter RUNL RUNLB RUNL 0.42 1 "drives the clock gate only"
+
+# Clock gate
+mos MNAND1 nfet_01v8 0.84 0.15 1 {DCLKB CKB NANDM VSS} "series pair, twice width"
+mos MNAND2 nfet_01v8 0.84 0.15 1 {NANDM RUNL VSS VSS} "series pair, twice width"
+mos MPNAND1 pfet_01v8 1.0 0.15 1 {DCLKB CKB VDD VDD} "rise and fall matched"
+mos MPNAND2 pfet_01v8 1.0 0.15 1 {DCLKB RUNL VDD VDD} "rise and fall matched"
+inverter OUT DCLKB DCLK 0.84 2.0 "drives the driver input"
+finish chrys_d2s
+
+# Driver
+begin single
+ports {ipin DCLK opin CLK iopin VDD iopin VSS}
+foreach {stage source drain nwidth nfingers pwidth pfingers reason} {
+    1 DCLK S1 0.42 1 1.34 1 "first stage, light load on DCLK"
+    2 S1 S2 1.0 1 3.2 1 "taper about 3.5"
+    3 S2 S3 2.5 1 8.0 3 "taper about 3.5"
+    4 S3 CLK 6.0 2 19.2 6 "fan-out about 4 into 100 fF"
+} {
+    mos MN$stage nfet_01v8 $nwidth 0.15 $nfingers [list $drain $source VSS VSS] $reason
+    mos MP$stage pfet_01v8 $pwidth 0.15 $pfingers [list $drain $source VDD VDD] $reason
+}
+finish chrys_driver
