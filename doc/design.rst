@@ -67,7 +67,8 @@ When EN is low the mirror's series switches open, VBN is clamped to VSS and VBP 
 VDD and its common source to VSS, and DCLK is held low. No low-threshold device then holds more than half the
 supply between drain and source (off bench). EN reaches the mirror and the bias only through the converter's
 clock-gating latch, which is transparent while the internal clock and its delayed copy are both low, so a falling
-EN never cuts a CLK pulse short.
+EN never cuts a CLK pulse short. At wake-up the restore pair starts in a random state, so two kit flops count two
+cycles of the internal clock before the gate opens, and CLK's first pulse is a whole one.
 
 The impulse sensitivity function
 --------------------------------

@@ -57,6 +57,12 @@ runt but locked the converter at ss_cold (0.5 um) and at tt (0.3 um). It stays a
 **Duty cycle 51.4% at tt.** The NOR's series PMOS skewed the edges. Duty moves by 3.4% per um of that device's
 width (duty bench, 20 samples), and 1.5 um centres it.
 
+**Short first CLK phase after EN.** The clock gate took ENL, which rises while the converter is still waking,
+and the restore pair wakes in a random state. The first cycle could then pass a 0.62 ns low phase (ss_cold) or a
+0.63 ns high phase (ff_hot) into the tile (stop bench). Two kit flops (sky130_fd_sc_hd__dfrtp_1) clocked by the
+converter's internal clock and cleared by ENL now hold the gate closed for two cycles. Their output passes a latch
+like the enable latch, so the gate still changes only while the clock is low.
+
 Phase noise
 -----------
 

@@ -20,7 +20,45 @@ so a tile can stop its clock whenever it idles.
 | VCTRL | input | control voltage, given as its drop D = VDD - V(VCTRL) |
 | CLK | output | rail-to-rail clock into 100 fF, low when EN is low |
 
-RESULTS_TABLE
+## Results
+
+Figures from `signoff sim signoff/chrys.toml BENCH` for every bench on 2026-12-24, on the schematic netlists of
+commit 46d1e9d (the ring and bias are not drawn yet). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C) and
+ff_hot (1.98 V, 85 C). The worst value of each row is given, and rows that are not met stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| freq_slow (MHz, -40 / 85 C) | at most 300 | 262.6 / 369.0 | 146.3 / 245.1 | 428.2 / 526.9 | missed |
+| freq_fast (MHz, -40 / 85 C) | at least 500 | 589.0 / 616.8 | 391.9 / 442.1 | 841.2 / 830.3 | missed |
+| startup (ns) | at most 100 | 19.3 | 33.8 | 13.4 | met |
+| settle at 400 MHz (ns) | at most 40 | 16.3 | 16.2 | 16.7 | met |
+| duty at 400 MHz (%) | 45 to 55 | 49.5 | 52.1 | 47.5 | met |
+| duty, 20 mismatch samples (%) | 45 to 55 | 46.6 to 53.9 | | | met |
+| power at 400 MHz (mW) | at most 6 | 4.61 | | | met |
+| CLK swing (% of VDD) | at least 90 | 100 | 100 | 100 | met |
+| replica loop phase margin (deg) | at least 50 | 82.1 | 79.5 | 83.8 | met |
+| off current (uA) | at most 2 | | | 1.36 | met |
+| low-threshold devices blocking when off | 0 | | | 0 | met |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -84.76 | -88.3 | -84.66 | missed |
+| 1/f^3 corner, estimate (kHz), stretch | at most 500 | 261.7 | | | met |
+| model error (%) | at most 3 | | | | not built |
+| ready counter and its flow | | | | | not built |
+
+Rows of our own hold the span ends and the stopping edge to the same limits:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| phase margin at the slow / fast span end (deg) | at least 50 | 82.6 / 82.8 | 84.2 / 79.5 | 83.3 / 84.2 |
+| settling at the slow / fast span end (ns) | at most 40 | 19.3 / 12.2 | 33.6 / 16.3 | 13.4 / 10.0 |
+| duty at the slow / fast span end (%) | 45 to 55 | 49.6 / 50.3 | 50.6 / 51.9 | 47.3 / 50.9 |
+| last CLK high pulse when EN falls (ns) | at least 1.125 | 1.24 | 1.30 | 1.19 |
+| shortest CLK high / low phase after EN (ns) | at least 1.125 | 1.24 / 1.26 | 1.30 / 1.20 | 1.19 / 1.31 |
+
+The control span is D = 0.90 to 1.22 V at every corner and supply (D = VDD - V(VCTRL)). The frequency at a fixed D
+spreads too far over the corners for one span to cover 300 to 500 MHz everywhere, so the two frequency rows are
+open, and doc/failures.rst gives the runs. The phase noise is an estimate from the ISF and .noise, because ngspice
+has no periodic noise analysis. A low-threshold device counts as blocking when more than half the supply stands
+between its drain and source with EN low.
 
 ## Commands
 
