@@ -25,7 +25,8 @@ test:
 	tclsh tests/all.tcl
 
 check: netlist test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; exit $$status
 
 clean:
 	rm -rf build

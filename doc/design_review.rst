@@ -73,8 +73,8 @@ First review
    * - DR10 CI time
      - 129 injection runs at about 10 s each make 16 to 22 minutes of phase noise a corner.
      - risks the CI time
-     - injections from a stored orbit, 37 runs, faults aimed at short benches
-     - CI wall time recorded below
+     - injections from a stored orbit, 40 runs, faults aimed at short benches
+     - .ci/run on a clean clone took 781 s on eight cores, the pn bench included
    * - DR11 missing lines in the power and off budgets
      - Each replica carries a full tail, the dummy converter loads cost three converter currents, and the
        counter's flops leak.
