@@ -138,6 +138,17 @@ proc extract::map_nodes {nodes map prefix} {
     }
 }
 
+# Nodes of an instance that are neither ports nor ground, with the prefix
+proc extract::inner_nodes {nodes map prefix} {
+    set inner {}
+    foreach node $nodes {
+        if {![dict exists $map $node] && $node ni {0 gnd}} {
+            lappend inner $prefix$node
+        }
+    }
+    return $inner
+}
+
 # Devices of a subcircuit with ngspice's flattened node names
 proc extract::flatten {library cell map path} {
     lassign [dict get $library $cell] ports body
@@ -168,17 +179,8 @@ proc extract::nets {library cell map path} {
     set result {}
     foreach line $body {
         lassign [element $line] name nodes rest parameters
-        set mapped {}
-        foreach node $nodes {
-            if {[dict exists $map $node]} {
-                lappend mapped [dict get $map $node]
-            } elseif {$node in {0 gnd}} {
-                continue
-            } else {
-                lappend mapped "$path.$node"
-                lappend result "$path.$node"
-            }
-        }
+        set mapped [map_nodes $nodes $map "$path."]
+        lappend result {*}[inner_nodes $nodes $map "$path."]
         if {[string index $name 0] eq "x" && [dict exists $library [lindex $rest 0]]} {
             set child [dict create]
             foreach port [lindex [dict get $library [lindex $rest 0]] 0] node $mapped {
@@ -505,17 +507,8 @@ proc extract::copy_nets {tag} {
     set result {}
     foreach line $body {
         lassign [element $line] name nodes rest parameters
-        set mapped {}
-        foreach node $nodes {
-            if {[dict exists $map $node]} {
-                lappend mapped [dict get $map $node]
-            } elseif {$node ni {0 gnd}} {
-                lappend mapped "${tag}_$node"
-                lappend result "${tag}_$node"
-            } else {
-                lappend mapped 0
-            }
-        }
+        set mapped [map_nodes $nodes $map "${tag}_"]
+        lappend result {*}[inner_nodes $nodes $map "${tag}_"]
         if {[string index $name 0] eq "x"} {
             set model [lindex $rest 0]
             if {[dict exists $library $model]} {
