@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim test check clean
+.PHONY: all netlist sim test check crossings mismatch clean
 
 all: netlist
 
@@ -27,6 +27,30 @@ test:
 check: netlist test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; exit $$status
+
+# Runs outside CI: the shortest benches at the crossings of the ranges, and long mismatch runs.
+# Each run keeps its log in build/crossings/ or build/mismatch/, and a failed run is listed at the end.
+CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowv ff_hot_highrc sf fs
+CROSSING_BENCHES := span pm startup off
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
+
+crossings: netlist
+	@rm -f build/crossings/failed
+	@$(MAKE) --no-print-directory -k $(CROSSING_RUNS); \
+	if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
+
+build/crossings/%.log: netlist
+	@mkdir -p $(@D)
+	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$* > $@ 2>&1 \
+	|| echo "$$bench at $$corner" >> build/crossings/failed; tail -n 4 $@
+
+MISMATCH_SAMPLES := 200
+
+mismatch: netlist
+	@mkdir -p build/mismatch
+	signoff sim signoff/chrys.toml duty span --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/runs \
+	  > build/mismatch/log 2>&1; status=$$?; grep '^row' build/mismatch/log; exit $$status
 
 clean:
 	rm -rf build

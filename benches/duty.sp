@@ -1,7 +1,8 @@
 CHRYS duty cycle at 400 MHz on one mismatch sample
 .include ../spice/chrys.spice
 
-.param dctl=0.974
+.param vctl=0.30
+.csparam vctl={vctl}
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
@@ -14,49 +15,50 @@ IREF VREFS IREF 20u
 RREF VREFS IREF 10meg
 CREF VREFS IREF 0.2p
 
-VDROP VDD VCS {dctl}
+VCS VCS 0 {vctl}
 RCTRL VCS VCTRL 10k
 
 VENB ENB 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 XEN ENB 0 0 VAUX VAUX EN sky130_fd_sc_hd__inv_1
 
-XCHRYS VDD 0 EN IREF VCTRL CLK chrys
+xchip VDD 0 EN IREF VCTRL CLK READY chrys
 CLOAD CLK 0 100f
+CREADY READY 0 5f
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .control
 set num_threads=1
 let target = 400e6
-let gain = 0.93e9
-let dnow = 0.974
-let dprev = 0
+let gain = 0.7e9
+let vnow = vctl
+let vprev = 0
 let fprev = 0
 let step = 0
 
 save v(clk) v(en)
 
-* three-step search on the drop D
+* three-step search on V(VCTRL)
 while step < 3
-  alter @vdrop[dc] = dnow
-  tran 5p 70n
+  alter @vcs[dc] = vnow
+  tran 20p 70n
   meas tran ta when v(clk)=$&vhalf rise=1 td=35n
   meas tran tb when v(clk)=$&vhalf rise=7 td=35n
   let fnow = 6/(tb - ta)
   if step > 0
-    if abs(dnow - dprev) > 2e-3
-      let gain = (fnow - fprev)/(dnow - dprev)
+    if abs(vnow - vprev) > 2e-3
+      let gain = (fnow - fprev)/(vnow - vprev)
     end
   end
-  let dprev = dnow
+  let vprev = vnow
   let fprev = fnow
-  let dnow = dnow + (target - fnow)/gain
-  echo "search: D = $&dprev f = $&fnow"
+  let vnow = vnow + (target - fnow)/gain
+  echo "search: V(VCTRL) = $&vprev f = $&fnow"
   let step = step + 1
 end
 
-alter @vdrop[dc] = dnow
-tran 5p 85n
+alter @vcs[dc] = vnow
+tran 20p 85n
 meas tran trise when v(clk)=$&vhalf rise=1 td=75n
 meas tran tfall when v(clk)=$&vhalf fall=1 td=$&trise
 meas tran tnext when v(clk)=$&vhalf rise=1 td=$&tfall

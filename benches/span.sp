@@ -1,9 +1,9 @@
-CHRYS control span bench
+CHRYS control span: frequency, swing and headroom at both ends
 .include ../spice/chrys.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param dslow=0.90 dfast=1.22
-.param dctrl=dslow
+.param vslow=0.10 vfast=0.65
+.param vset=vslow
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -17,63 +17,108 @@ cref iref 0 0.2p
 venable enb 0 pulse({vdd} 0 2n 100p 100p 1 2)
 xinv enb vss vss vdd vdd en sky130_fd_sc_hd__inv_1
 
-* control source hung on VDD
-vcontrol vdd vsource {dctrl}
+* control source on VSS
+vcontrol vsource 0 {vset}
 rcontrol vsource vctrl 10k
 
-xchip vdd vss en iref vctrl clk chrys
+xchip vdd vss en iref vctrl clk ready chrys
 cload clk 0 100f
+cready ready 0 5f
 
 .control
 set num_threads=1
-save v(xchip.p3) v(xchip.n3) v(xchip.p0) v(xchip.xbias.vf) v(xchip.xring.xstage0.tail) v(xchip.xring.xstage1.tail) v(xchip.xring.xstage2.tail) v(xchip.xring.xstage3.tail)
+save v(vdd) v(xchip.p3) v(xchip.n3) v(xchip.p0) v(xchip.filt) v(xchip.xbias.vci) v(xchip.xbias.csa) v(xchip.xbias.csb) v(xchip.xbias.cso) v(xchip.xbias.csp) v(xchip.xring.xstage0.tail) v(xchip.xring.xstage1.tail) v(xchip.xring.xstage2.tail) v(xchip.xring.xstage3.tail)
+let tail_vds_min_v = 10
+let a2_tail_vds_min_v = 10
+let ota_tail_vds_min_v = 10
 
-* slow end
-alterparam dctrl=dslow
-reset
-tran 20p 120n
-meas tran slow_first when v(xchip.p3)=v(xchip.n3) rise=1 td=60n
-meas tran slow_last when v(xchip.p3)=v(xchip.n3) rise=6 td=60n
-let f_slow_mhz = 5/(slow_last-slow_first)/1e6
-print f_slow_mhz
-meas tran slow_low min v(xchip.p0) from=60n to=120n
-meas tran slow_vf avg v(xchip.xbias.vf) from=60n to=120n
-let low_slow_mv = 1000*(slow_low-slow_vf)
-print low_slow_mv
-meas tran slow_tail0 min v(xchip.xring.xstage0.tail) from=60n to=120n
-meas tran slow_tail1 min v(xchip.xring.xstage1.tail) from=60n to=120n
-meas tran slow_tail2 min v(xchip.xring.xstage2.tail) from=60n to=120n
-meas tran slow_tail3 min v(xchip.xring.xstage3.tail) from=60n to=120n
-let tail_vds_min_v = slow_tail0
-foreach stage slow_tail1 slow_tail2 slow_tail3
-  if $stage < tail_vds_min_v
-    let tail_vds_min_v = $stage
+foreach end 0 1
+  if $end = 0
+    alterparam vset=vslow
+  else
+    alterparam vset=vfast
   end
-end
-set slow_tail = "$&tail_vds_min_v"
+  reset
+  tran 20p 300n
 
-* fast end
-alterparam dctrl=dfast
-reset
-tran 20p 120n
-meas tran fast_first when v(xchip.p3)=v(xchip.n3) rise=1 td=60n
-meas tran fast_last when v(xchip.p3)=v(xchip.n3) rise=6 td=60n
-let f_fast_mhz = 5/(fast_last-fast_first)/1e6
-print f_fast_mhz
-meas tran fast_low min v(xchip.p0) from=60n to=120n
-meas tran fast_vf avg v(xchip.xbias.vf) from=60n to=120n
-let low_fast_mv = 1000*(fast_low-fast_vf)
-print low_fast_mv
-meas tran fast_tail0 min v(xchip.xring.xstage0.tail) from=60n to=120n
-meas tran fast_tail1 min v(xchip.xring.xstage1.tail) from=60n to=120n
-meas tran fast_tail2 min v(xchip.xring.xstage2.tail) from=60n to=120n
-meas tran fast_tail3 min v(xchip.xring.xstage3.tail) from=60n to=120n
-let tail_vds_min_v = $slow_tail
-foreach stage fast_tail0 fast_tail1 fast_tail2 fast_tail3
-  if $stage < tail_vds_min_v
-    let tail_vds_min_v = $stage
+  * The slow end at ss, -40 C engages the filter after about 140 ns. A measure that finds nothing keeps its
+  * old value, so each starts from -1.
+  let tfilt = -1
+  let first = -1
+  let last = -1
+  meas tran tfilt when v(xchip.filt)=0.5*v(vdd) rise=1
+  meas tran first when v(xchip.p3)=v(xchip.n3) rise=1 td=200n
+  meas tran last when v(xchip.p3)=v(xchip.n3) rise=6 td=200n
+  let running = 1
+  if last < 0
+    let running = 0
+    echo "the ring does not oscillate from 200 to 300 ns"
+  else
+    if tfilt < 0
+      echo "error: FILT never rose"
+      quit 1
+    end
+    if tfilt > 200n
+      echo "error: FILT rose at $&tfilt, after the measuring window"
+      quit 1
+    end
+  end
+  let f_mhz = 0
+  if running = 1
+    let f_mhz = 5/(last-first)/1e6
+  end
+  meas tran supply avg v(vdd) from=200n to=300n
+  meas tran vci avg v(xchip.xbias.vci) from=200n to=300n
+  meas tran low min v(xchip.p0) from=200n to=300n
+  let dint_v = supply - vci
+  let low_mv = 1000*(low - vci)
+
+  * ring tails at the crossing, and the amplifiers' tails
+  meas tran tail0 min v(xchip.xring.xstage0.tail) from=200n to=300n
+  meas tran tail1 min v(xchip.xring.xstage1.tail) from=200n to=300n
+  meas tran tail2 min v(xchip.xring.xstage2.tail) from=200n to=300n
+  meas tran tail3 min v(xchip.xring.xstage3.tail) from=200n to=300n
+  foreach stage tail0 tail1 tail2 tail3
+    if $stage < tail_vds_min_v
+      let tail_vds_min_v = $stage
+    end
+  end
+  meas tran csa avg v(xchip.xbias.csa) from=200n to=300n
+  meas tran csb avg v(xchip.xbias.csb) from=200n to=300n
+  meas tran cso avg v(xchip.xbias.cso) from=200n to=300n
+  meas tran csp avg v(xchip.xbias.csp) from=200n to=300n
+  foreach node csa csb
+    if supply - $node < a2_tail_vds_min_v
+      let a2_tail_vds_min_v = supply - $node
+    end
+  end
+  foreach node cso csp
+    if $node < ota_tail_vds_min_v
+      let ota_tail_vds_min_v = $node
+    end
+  end
+
+  * A stopped ring gives no slow-end figure, since 0 MHz would read as met; at the fast end it fails as it is.
+  if $end = 0
+    let f_slow_mhz = f_mhz
+    let dint_slow_v = dint_v
+    let low_slow_mv = low_mv
+    if running = 1
+      print f_slow_mhz
+    end
+    print dint_slow_v
+    print low_slow_mv
+  else
+    let f_fast_mhz = f_mhz
+    let dint_fast_v = dint_v
+    let low_fast_mv = low_mv
+    print f_fast_mhz
+    print dint_fast_v
+    print low_fast_mv
   end
 end
 print tail_vds_min_v
+print a2_tail_vds_min_v
+print ota_tail_vds_min_v
 .endc
 .end

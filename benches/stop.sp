@@ -1,7 +1,8 @@
 CHRYS stop: EN falls at eight phases of one CLK period
 .include ../spice/chrys.spice
 
-.param dctl=0.974
+.param vctl=0.30
+.csparam vctl={vctl}
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
@@ -14,14 +15,15 @@ IREF VREFS IREF 20u
 RREF VREFS IREF 10meg
 CREF VREFS IREF 0.2p
 
-VDROP VDD VCS {dctl}
+VCS VCS 0 {vctl}
 RCTRL VCS VCTRL 10k
 
 VENB ENB 0 pulse({vdd} 0 5n 100p 100p 1 2)
 XEN ENB 0 0 VAUX VAUX EN sky130_fd_sc_hd__inv_1
 
-XCHRYS VDD 0 EN IREF VCTRL CLK chrys
+xchip VDD 0 EN IREF VCTRL CLK READY chrys
 CLOAD CLK 0 100f
+CREADY READY 0 5f
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -40,33 +42,33 @@ let stophigh = 1
 
 save v(clk) v(en)
 
-* three-step search on the drop D, the last run gives the period and a reference edge
+* three-step search on V(VCTRL), the last run gives the period and a reference edge
 let target = 400e6
-let gain = 0.9e9
-let dnow = 0.974
-let dprev = 0
+let gain = 0.7e9
+let vnow = vctl
+let vprev = 0
 let fprev = 0
 let step = 0
 let fnow = 0
 while step < 3
-  alter @vdrop[dc] = dnow
-  tran 5p 100n
+  alter @vcs[dc] = vnow
+  tran 20p 100n
   meas tran ta when v(clk)=$&vhalf rise=1 td=40n
   meas tran tb when v(clk)=$&vhalf rise=5 td=40n
   let fnow = 4/(tb - ta)
   let period = (tb - ta)/4
   let reference = tb
   if step > 0
-    if abs(dnow - dprev) > 2e-3
-      let gain = (fnow - fprev)/(dnow - dprev)
+    if abs(vnow - vprev) > 2e-3
+      let gain = (fnow - fprev)/(vnow - vprev)
     end
   end
-  let dprev = dnow
+  let vprev = vnow
   let fprev = fnow
   if step < 2
-    let dnow = dnow + (target - fnow)/gain
+    let vnow = vnow + (target - fnow)/gain
   end
-  echo "search: D = $&dprev f = $&fnow"
+  echo "search: V(VCTRL) = $&vprev f = $&fnow"
   let step = step + 1
 end
 let period_ns = period*1e9
@@ -78,7 +80,7 @@ while phase < 8
   let width = reference + phase*period/8 - 5.1e-9
   alter @venb[pulse] = [ $&vsupply 0 5e-9 1e-10 1e-10 $&width 1 ]
   let tstop = width + 15e-9
-  tran 5p $&tstop
+  tran 20p $&tstop
   meas tran tlast when v(clk)=$&vhalf rise=last
   let tend = tstop - 1e-10
   meas tran final find v(clk) at=$&tend

@@ -1,7 +1,8 @@
-CHRYS at 400 MHz: settling from EN, duty cycle, power and swing
+CHRYS at 400 MHz: settling from EN, duty cycle, power, swing, the filter step and rail excursions
 .include ../spice/chrys.spice
 
-.param dctl=0.97
+.param vctl=0.30
+.csparam vctl={vctl}
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
@@ -14,66 +15,76 @@ IREF VREFS IREF 20u
 RREF VREFS IREF 10meg
 CREF VREFS IREF 0.2p
 
-VDROP VDD VCS {dctl}
+VCS VCS 0 {vctl}
 RCTRL VCS VCTRL 10k
 
 VENB ENB 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 XEN ENB 0 0 VAUX VAUX EN sky130_fd_sc_hd__inv_1
 
-XCHRYS VDD 0 EN IREF VCTRL CLK chrys
+xchip VDD 0 EN IREF VCTRL CLK READY chrys
 CLOAD CLK 0 100f
+CREADY READY 0 5f
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .control
 set num_threads=1
-set filt = xchrys.xbias.vf
+
+* every port and the bias's inner nets, for the rail excursion
+set railnodes = ( en iref vctrl clk ready xchip.enl xchip.iota xchip.id2s xchip.filt xchip.gate xchip.iclk xchip.dclk xchip.vbd xchip.vbnr xchip.vbpr xchip.rep xchip.vr xchip.p0 xchip.p1 xchip.p2 xchip.p3 xchip.n0 xchip.n1 xchip.n2 xchip.n3 xchip.xbias.vci xchip.xbias.vbn xchip.xbias.vbp xchip.xbias.csa xchip.xbias.cso )
 
 * search state lives in the constants plot
 let target = 400e6
-let gain = 1.2e9
-let dnow = 0.97
-let dprev = 0
+let gain = 0.7e9
+let vnow = vctl
+let vprev = 0
 let fprev = 0
 let step = 0
 let settle = 0
 let edges = vector(400)
 
-save v(clk) v(en) v(vctrl) v($filt) i(vdd)
+save v(clk) v(en) v(vctrl) v(ready) v(xchip.filt) v(xchip.vbnr) i(vdd)
 
-* secant search on the drop D
-* Every run is corrected for the kick that EN gives the filtered control,
-* because that error decays with about 2.2 us and would bias the search.
+* secant search on V(VCTRL), timed after FILT so the filter is engaged
 while step < 5
-  alter @vdrop[dc] = dnow
-  tran 5p 70n
-  meas tran ta when v(clk)=$&vhalf rise=1 td=35n
-  meas tran tb when v(clk)=$&vhalf rise=7 td=35n
-  meas tran filtered avg v($filt) from=$&ta to=$&tb
-  meas tran control avg v(vctrl) from=$&ta to=$&tb
-  let fnow = 6/(tb - ta) + gain*(filtered - control)
+  alter @vcs[dc] = vnow
+  tran 20p 150n
+  let tfilt = 0
+  meas tran tfilt when v(xchip.filt)=$&vhalf rise=1
+  let tfrom = tfilt + 5e-9
+  meas tran ta when v(clk)=$&vhalf rise=1 td=$&tfrom
+  meas tran tb when v(clk)=$&vhalf rise=9 td=$&tfrom
+  let fnow = 8/(tb - ta)
   if step > 0
-    if abs(dnow - dprev) > 5e-3
-      let gain = (fnow - fprev)/(dnow - dprev)
+    if abs(vnow - vprev) > 2e-3
+      let gain = (fnow - fprev)/(vnow - vprev)
     end
   end
-  let dprev = dnow
+  let vprev = vnow
   let fprev = fnow
-  let dnow = dnow + (target - fnow)/gain
-  if dnow > 1.4
-    let dnow = 1.4
+  let vnow = vnow + (target - fnow)/gain
+  if vnow > 0.9
+    let vnow = 0.9
   end
-  if dnow < 0.6
-    let dnow = 0.6
+  if vnow < 0
+    let vnow = 0
   end
-  echo "search: D = $&dprev f = $&fnow gain = $&gain"
+  echo "search: V(VCTRL) = $&vprev f = $&fnow gain = $&gain"
   let step = step + 1
 end
 
 * settling run, 250 ns from EN
-alter @vdrop[dc] = dnow
-tran 5p 255n
+save $railnodes
+alter @vcs[dc] = vnow
+tran 20p 255n
 meas tran ten when v(en)=$&vhalf rise=1
+meas tran tfilt when v(xchip.filt)=$&vhalf rise=1
+let tready = 0
+meas tran tready when v(ready)=$&vhalf rise=1
+if tready = 0
+  echo "error: READY never rose"
+  quit 1
+end
 meas tran tlast when v(clk)=$&vhalf rise=last
 let count = 0
 let k = 1
@@ -85,16 +96,16 @@ while edge < tlast
   let k = k + 1
 end
 
-* reference period, the filtered control taken to its steady value
+* The reference is the last 20 periods, all after FILT's rise, because the filter
+* then holds the bias for microseconds.
 let first = count - 21
 let tstart = edges[first]
-meas tran filtered avg v($filt) from=$&tstart to=$&tlast
-meas tran control avg v(vctrl) from=$&tstart to=$&tlast
-let ferror = filtered - control
-let fsettled = 20/(tlast - tstart) + gain*ferror
-let tref = 1/fsettled
+if tstart < tfilt + 5e-9
+  echo "error: fewer than 20 periods after FILT"
+  quit 1
+end
+let tref = (tlast - tstart)/20
 
-* A clock that is good from its first edge is counted as settled at the end of its first period.
 let settle = edges[1] - ten
 let k = 0
 while k < count - 1
@@ -104,6 +115,45 @@ while k < count - 1
   end
   let k = k + 1
 end
+
+* period step across FILT: eight periods each side, one skipped at the switch
+let kf = 0
+while edges[kf] < tfilt
+  let kf = kf + 1
+end
+let tbefore = (edges[kf-2] - edges[kf-10])/8
+let tafter = (edges[kf+9] - edges[kf+1])/8
+let filt_step = 100*abs(tafter - tbefore)/tbefore
+
+* VBNR within 1% of its settled value
+meas tran vbnfinal avg v(xchip.vbnr) from=$&tstart to=$&tlast
+let vbnerror = abs(v(xchip.vbnr) - vbnfinal) - 0.01*abs(vbnfinal)
+* the last sample outside the band, so a net that never leaves it reads zero
+let vbnout = time*(vbnerror gt 0)
+let tvbn = vecmax(vbnout)
+if tvbn < ten
+  let tvbn = ten
+end
+
+* excursion past either rail, from EN to the end of the run
+* The run goes past settling so that the kicks at FILT and READY count too.
+let excursion = 0
+set worst = none
+foreach node $railnodes
+  let high = vsupply
+  let low = 0
+  meas tran high max v($node) from=$&ten
+  meas tran low min v($node) from=$&ten
+  if high - vsupply > excursion
+    let excursion = high - vsupply
+    set worst = $node
+  end
+  if -low > excursion
+    let excursion = -low
+    set worst = $node
+  end
+end
+echo "rail excursion at $worst"
 
 * duty, power and swing over the last periods
 let last = count - 2
@@ -121,17 +171,27 @@ let settle_ns = settle*1e9
 let duty_pct = 100*(tfall - trise)/(tnext - trise)
 let power_mw = -idd*vsupply*1e3
 let swing_pct = 100*(clkhigh - clklow)/vsupply
-let filter_error_mv = ferror*1e3
-let freq_mhz = fsettled*1e-6
+let freq_mhz = 1e-6/tref
+let vctrl_v = vnow
 let gain_ghz_per_v = gain*1e-9
-let drop_v = dnow
-echo "drop_v = $&drop_v"
+let filt_step_pct = filt_step
+let filt_ns = (tfilt - ten)*1e9
+let vbn_settle_ns = (tvbn - ten)*1e9
+let rail_excursion_mv = excursion*1e3
+let ready_ns = (tready - ten)*1e9
+let ready_margin_ns = ready_ns - settle_ns
+echo "vctrl_v = $&vctrl_v"
 echo "freq_mhz = $&freq_mhz"
 echo "gain_ghz_per_v = $&gain_ghz_per_v"
-echo "filter_error_mv = $&filter_error_mv"
 echo "settle_ns = $&settle_ns"
 echo "duty_pct = $&duty_pct"
 echo "power_mw = $&power_mw"
 echo "swing_pct = $&swing_pct"
+echo "filt_ns = $&filt_ns"
+echo "filt_step_pct = $&filt_step_pct"
+echo "vbn_settle_ns = $&vbn_settle_ns"
+echo "rail_excursion_mv = $&rail_excursion_mv"
+echo "ready_ns = $&ready_ns"
+echo "ready_margin_ns = $&ready_margin_ns"
 .endc
 .end

@@ -2,10 +2,11 @@ CHRYS design
 ============
 
 CHRYS is a four-stage differential ring whose stages use the symmetric-load delay cell with replica bias
-(Maneatis, Low-jitter process-independent DLL and PLL based on self-biased techniques, section III). The control
-voltage is given as its drop D below VDD. A replica loop sets the stage tail current so that a switched stage
-swings exactly from VDD down to the control, and the stage delay then follows D alone. This page explains the
-blocks as they are built and simulated today, on the schematic netlists.
+(Maneatis, Low-jitter process-independent DLL and PLL based on self-biased techniques, section III). We keep the
+cell and its replica loop, but the control no longer sets the load's gate drive. V(VCTRL), referred to VSS, sets
+a current I_C = V(VCTRL)/R_C through a kit resistor, a low-threshold pass device drawn like one finger of the load
+devices copies that current into the loads, and the replica loop makes each switched stage swing whatever the
+current needs. This page explains the blocks as they are built and simulated today, on the schematic netlists.
 
 Blocks
 ------
@@ -22,60 +23,165 @@ Blocks
        series switches on ENL
    * - Replica bias
      - chrys_bias
-     - VCTRL filter (100 kOhm res_high_po, 20 pF MIM to VDD) with a bypass while off and a power-up timer,
-       five-transistor OTA with a low-threshold PMOS pair (tail three times IOTA), two replica stages
+     - A2 (V-to-I) with the pass device, its series switch and R_C; the current-mirror OTA of the replica loop;
+       two replica stages; the gear-shift filter on VBN and VBP with its bypass
    * - Ring
      - chrys_ring
-     - four chrys_delay stages with the crossover at stage 0, a 7.5 x 7.5 um MIM capacitor on every node,
-       dummy converter pairs on P0 to P2 and N0 to N2
+     - four chrys_delay stages with the crossover at stage 0, dummy converter pairs on P0 to P2 and N0 to N2,
+       no capacitor on the nodes
    * - D2S and restore
      - chrys_d2s
      - two NMOS-input converters with swapped inputs, a weak cross-coupled pair, and the clock-gating latch that
-       makes ENL
+       makes ENL and passes GATE
+   * - Sequencer
+     - chrys_seq
+     - kit cells: a clear synchroniser, a counter on the internal clock that raises GATE after 2 cycles, FILT
+       after 16 and READY after 32, and a supply-level detector that holds the clear while VDD is low
    * - Driver
      - chrys_driver
      - tapered inverters into 100 fF
 
-The delay cell (chrys_delay) has an NMOS input pair (W = 10 um, L = 0.15 um), a tail of W = 96 um and
-L = 0.5 um, and four low-threshold PMOS loads (W = 4 um, L = 0.35 um), two as diodes and two on VBP. Ring and
-replicas instantiate the same cell, so they match by construction.
+The delay cell (chrys_delay) has an NMOS input pair (W = 36 um, L = 0.5 um), a tail of W = 96 um and
+L = 0.5 um, and four low-threshold PMOS loads (W = 40 um in ten fingers, L = 0.5 um), two as diodes and two on
+VBP. Ring and replicas instantiate the same cell, so they match by construction. Every leaf cell is an xschem
+schematic, and the top level (spice/chrys.spice) is hand-written SPICE.
 
-Schematics of the five analog cells and the delay cell are written by scripts/schematics.tcl from its device
-tables, and the top level (spice/chrys.spice) is hand-written.
+Control law
+-----------
+
+A2 is a current-mirror OTA with a low-threshold PMOS pair, so its input can sit at 0.10 V. It drives the gate of
+the pass device (VCI) until the top of R_C equals V(VCTRL). A standard-threshold PMOS switch sits between the pass
+device and R_C, inside A2's loop, so when EN is low it holds off the supply while a weak pull-up leaves the pass
+device with nothing across it. The OTA of the replica loop then makes the switched replica's low level equal VCI,
+so each load device of a switched stage carries ten times I_C (the pass device is one of the load's ten fingers).
+R_C is 18.5 kOhm, which gives 540 uA a load device for each volt of control at tt and 27 C.
+
+With the current set, the frequency at a fixed control depends on R_C (about 14% at its corners), the node
+capacitance and the load devices through the swing D_int = VDD - VCI, instead of on the load's threshold. The
+span V(VCTRL) = 0.10 to 0.65 V is 6.5 times in current and about 3 times in frequency, enough to hold the slow end
+under 300 MHz at ff and 85 C while the fast end stays above 500 MHz at ss and -40 C. Above the span the pass
+device leaves saturation and the tuning curve folds back, and below it the ring slows and can stop.
+
+The loads are low-threshold PMOS at L = 0.5 um. At L = 0.35 um the ring's frequency against load current spread
+so far over the corners that no single gain covered both span ends. The input pair carries most of the node
+capacitance, since gate oxide does not follow the MIM corners, so the ring has no MIM loads.
 
 What changed from the published cell
 ------------------------------------
 
-The published cell runs near threshold, where its loads give a wide tuning range. On SKY130's 1.8 V devices a
-standard-threshold load sits so near threshold at D = 1.0 V that its current at a fixed D spreads 13 times from
-ss at -40 C to ff at 85 C. We use low-threshold loads at L = 0.35 um instead, which spread about 2.1 times, and
-set 400 MHz with a MIM capacitor on each node rather than with load size.
+The published cell sets the stage delay from the load's gate drive, and its frequency at a fixed drop follows the
+load's (D - Vt)^2 and mobility. On SKY130 that law spread 3.6 times over the corners at a fixed drop (first cut,
+doc/failures.rst), so CHRYS sets a current instead, as above.
 
 The published bias generator uses one replica. A replica with both inputs switched gives each half only half the
 tail current, so we use two replicas, each wired like a switched ring stage. The first makes REP, which the OTA
-holds at the filtered control. The second has its active output on its own load gates and makes VBP, so the
-ring's load gates never load the OTA's input.
+holds at VCI. The second has its active output on its own load gates and makes VBP, so the ring's load gates never
+load the OTA's input.
 
-The control passes a 100 kOhm and 20 pF filter before the OTA, which takes the bench source's noise out at
-1 MHz. A filter this slow would hold the control away from its value after a power-up, so a low-threshold switch
-shorts the resistor while EN is low, and a power-up timer shorts it for about 1 us after a fast supply ramp.
+The published loop drives the ring's bias lines directly. On SKY130 the replica tails' flicker on VBN and VBP set
+the first cut's phase noise (about -85 dBc/Hz at 1 MHz), so the lines reach the ring through a gear-shift filter.
+VBN and VBP pass six 1000 um res_high_po segments each (about 6 MOhm) to become VBNR and VBPR. On VBNR the ring's
+own tail gates are the capacitance, and on VBPR a 0.5 pF MIM capacitor to VDD. While EN is low and until FILT
+rises, a low-threshold transmission gate shorts each line, so the loop sets the ring within the settling window.
+Tap switches also tie the inner nodes of each chain to the driven end while bypassed. Without them the chain's own
+capacitance, still charging when FILT rises, pulled VBNR down 23 mV and moved the period 12% over 300 ns.
+The bypass gates fall slowly (long-channel NAND), so the channel charge leaves through the driven side.
+
+The replica-loop OTA is a current-mirror OTA with a low-threshold NMOS pair. VCI sits between about 0.65 V
+(ss, -40 C, fast end) and 1.7 V (ff, 85 C, slow end), so the pair must be NMOS, and its output must reach down
+to about 0.5 V for VBN at the slow end, which a five-transistor OTA with this pair could not. The pair is
+degenerated (split tails and a 2.6 kOhm resistor) and VBN carries a 1 pF MIM capacitor, which puts the loop's
+crossover near 100 MHz with 70 degrees or more while the output still slews with twice the side current.
 
 Power-down and the clock gate
 -----------------------------
 
-When EN is low the mirror's series switches open, VBN is clamped to VSS and VBP to VDD, the OTA's tail gate goes to
-VDD and its common source to VSS, and DCLK is held low. No low-threshold device then holds more than half the
-supply between drain and source (off bench). EN reaches the mirror and the bias only through the converter's
-clock-gating latch, which is transparent while the internal clock and its delayed copy are both low, so a falling
-EN never cuts a CLK pulse short. At wake-up the restore pair starts in a random state, so two kit flops count two
-cycles of the internal clock before the gate opens, and CLK's first pulse is a whole one.
+When EN is low the mirror's series switches open, VBN and VBNR are clamped to VSS and VBP and VBPR to VDD, VCI and
+IOTA sit at VDD, A2's common sources go to VSS, the OTA's common sources go to VDD and its output mirrors lose
+their supply through a header whose far side is grounded, and DCLK is held low. No low-threshold device then holds
+more than 0.1 V between drain and source (off bench). The OTA's diode loads stay on VDD, so at EN nothing inside
+the OTA jumps from one rail to the other; the first arrangement, with a header over the whole OTA, kicked REP to
+2.28 V and VCI to 2.21 V on a 1.80 V supply through the pair's gate capacitance. EN reaches the mirror and the bias
+only through the converter's clock-gating latch, which is transparent while the internal clock and its delayed
+copy are both low, so a falling EN never cuts a CLK pulse short. The sequencer opens the gate after two cycles of
+the internal clock, so the first CLK pulse is a whole one.
+
+Start-up sequencer
+------------------
+
+The sequencer counts rising edges of the internal clock ICLK and raises its outputs in turn. All three are cleared
+while ENL is low or the supply detector holds the clear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Rises at ICLK edge
+     - Purpose
+   * - GATE
+     - 2
+     - opens the clock gate, so CLK starts with a whole pulse
+   * - FILT
+     - 16
+     - engages the gear-shift filter once the replica loop has settled
+   * - READY
+     - 32
+     - tells the tile that the clock has settled
+
+The clear is released through two kit flops on ICLK, because the first ICLK edge can fall inside a flop's recovery
+time (0.68 ns at ss, -40 C), and a late release then costs one cycle rather than a wrong count. The counter is a
+four-bit ripple counter whose second bit is set while cleared, so it stands at 2 when GATE rises and wraps at edges
+16 and 32. FILT and READY are flops clocked by the wrap. Once READY is high the first bit is held cleared and
+only the two clear flops still see ICLK.
+
+The supply detector clears the sequencer during a supply ramp with EN high, where ENL alone would let it count
+at a supply too low for the loops. A standard-threshold NMOS (W = 1 um, L = 4 um) looks at a poly divider at 0.66
+of VDD and pulls its drain resistor down once VDD is high enough. A PMOS across part of the divider adds about 45 mV
+of hysteresis after release. MIM capacitors divide like the resistors, so the divider is right as soon as EN rises
+and on a fast ramp. The detector's own supply switch opens while EN is low, so it draws nothing then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - release on a 20 us ramp, sequencer alone (V)
+     - 1.47
+     - 1.52
+     - 1.43
+   * - release on a 1 us ramp (V)
+     - 1.48
+     - 1.55
+     - 1.44
+   * - clear again on the way down (V)
+     - 1.43
+     - 1.46
+     - 1.39
+   * - release after EN rises at full supply (ns)
+     - 0.12
+     - 0.15
+     - 0.10
+
+The release stays within 1.43 to 1.52 V at ss and ff at both -40 and 85 C as well, above the supply at which the
+loops start to work (about 1.3 V) and below 1.62 V.
+
+The detector figures come from scratch runs of the sequencer and converter on the first cut's ring and bias;
+they were not repeated on the present bias.
 
 The impulse sensitivity function
 --------------------------------
 
-The phase-noise estimate comes from the ISF of P0 and N0, injected at 32 phases from a stored orbit (isf/). At
-400 MHz at tt the ISF has c0 = -0.07 and an rms of 0.57, so the flicker of the ring's own devices barely reaches
-the phase noise. The estimate is set instead by noise on VBN and VBP, which moves every stage at once. At 1 MHz the
-flicker of the replica tails gives about 70% of that noise and the OTA's NMOS mirror about 25% (.noise of the whole
-circuit at tt). Halving it needs about four times the replica tail area, which puts more capacitance on VBN than the
-OTA can slew within the settling budget, so it needs a VBN precharge at EN first.
+The phase-noise estimate comes from the ISF of P0 and N0, injected at 32 phases from a stored orbit (isf/).
+
+The pn bench records its orbit with the bias filter engaged. It finds the rise of FILT in the run, fails when FILT
+never rises, and takes every frequency and gain from periods that start four periods after it. Runs that start
+from an operating point (the injections and the .noise) hold FILT at VDD from a bench source, because an
+operating point can leave the sequencer's counter in any state. The bias-line term comes from one .noise whose
+output is df/dVBNR V(VBNR) + df/dVBPR V(VBPR), so the correlation of the two lines counts. ngspice reports every
+noise generator of that run, and the flicker part of the term is the sum of the 1overf generators while the white
+part is the rest. We do not fit A + B/f instead, because the 5 MOhm filters shape both parts and no such law holds
+above their corner. The 1/f^3 corner is taken on the whole estimate, where ring flicker through c0 plus bias-line
+flicker meets ring white plus bias-line white, so flicker on VBNR and VBPR moves it, and the bench prints how the
+1/f^3 part at 1 MHz divides between the ring and the bias lines.

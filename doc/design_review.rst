@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. Each fault below has the
+The plan was reviewed twice before design work, and its second revision once more, by reading and hand calculation only. Each fault below has the
 case that breaks it, its severity, the fix that went into the design, and the bench or run that covers it now.
 Where nothing covers a fault yet, the last column says so.
 
@@ -134,3 +134,109 @@ Second review
      - the top bench corrects its reference by the filtered control's remaining error times the measured gain;
        the bypass switch's release charge offsets part of the OTA's kick
      - top bench, figure filter_error_mv (about 1 mV against 3.3 mV for 1% of 400 MHz)
+
+Findings of the first cut
+-------------------------
+
+The first cut ran every bench of the locked rows on the schematic. Its runs showed these faults in the first plan,
+which the second revision of the plan fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 12 22 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1 control law spread
+     - At a fixed drop D the frequency spread 3.6 times over the corners (146 MHz at ss_cold, -40 C against
+       527 MHz at ff_hot, 85 C at D = 0.90 V), so no fixed span covered 300 to 500 MHz.
+     - blocks freq_slow, freq_fast
+     - V(VCTRL), referred to VSS, sets a current through a kit resistor, and the replica loop makes the stage
+       swing whatever that current needs
+     - span bench at both temperature ends of every corner, and its 20-sample mismatch rows
+   * - FC2 bias-line phase noise
+     - Flicker on VBN and VBP (replica tails 70%, OTA mirror 25%) gave -85.0 dBc/Hz at 1 MHz against the ring's
+       own -98.8 and -103.7.
+     - blocks phase_noise
+     - gear-shift filter: VBN and VBP reach the ring through about 5 MOhm, bypassed until FILT
+     - pn bench, FM term from VBNR and VBPR
+   * - FC3 REP past the rail at EN
+     - REP reached 2.76 V on 1.80 V at 6.1 ns after EN (top bench, tt) as the OTA's common source was released
+       into the undriven replica output.
+     - forward-biases junctions
+     - OTA with an NMOS pair whose common sources are parked at VDD when off and whose diode loads stay on VDD;
+       only the output mirrors are switched off the supply
+     - top bench, row rail_excursion (at most 300 mV)
+   * - FC4 1/f^3 corner from the ring devices alone
+     - corner_1f3_khz read 261.7 kHz from the ring devices while the bias-line term, which is flicker, set the
+       estimate at 1 MHz, so the stretch row read met with the true corner above 1 MHz.
+     - misreports a stretch row
+     - the FM term is split into white and flicker parts, and the corner is where the whole estimate's 1/f^3 part
+       meets its 1/f^2 part
+     - known-answer test in tests/isf.test
+   * - FC5 low-threshold rule at half the supply
+     - The off bench counted a low-threshold device only with more than half the supply across it, so the pass
+       device of the new V-to-I (DR14) at 0.9 V would have passed.
+     - misses off_lowvt
+     - the rule is now 0.1 V across the channel with EN low
+     - off bench and its tests
+   * - FC6 generated schematics
+     - The leaf cells were grids of devices written by a script, with "edit the script" in each, so no designer
+       could read or edit them as circuits.
+     - blocks review
+     - the writer is gone and the .sch files are the sources, placed as the circuit reads
+     - the schematics in xschem/
+
+Review of the second revision
+-----------------------------
+
+The second revision of the plan (current-set control, gear-shift filter, sequencer) was reviewed in the same way
+before the new circuit was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 12 22 18
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13 bypassed filter too heavy to slew
+     - With 5 pF on VBNR a 240 uA OTA slews for 20 to 23 ns and settles 2.85 times slower, 45 to 52 ns in all
+       against 40, and FILT then freezes the late value.
+     - blocks settle
+     - the ring's tail gates are the filter capacitance on VBNR (about 1.5 pF), the OTA's output slews with
+       twice its side current, and VBN carries 1 pF for the loop's margin
+     - top bench prints vbn_settle_ns and filt_step_pct; settle rows at 400 MHz and both span ends
+   * - DR14 low-threshold pass device across the supply
+     - With EN low at ff, 1.98 V, 85 C the pass device would hold 1.98 V, and its leakage would run through R_C.
+     - blocks off_lowvt
+     - standard-threshold switch between the pass device and R_C inside A2's loop, weak pull-up on the pass
+       device's drain
+     - off bench with the 0.1 V rule at ff_hot
+   * - DR15 span sized as a control ratio
+     - f rises as about I^0.7 to I^0.78, so 4.5 times in control gives about 2.9 in frequency at ff against 3.46
+       needed for the 270 and 550 MHz targets.
+     - blocks freq_slow or freq_fast
+     - span 0.10 to 0.65 V (6.5 times in current); ring loads at L = 0.5 um so one gain covers both ends
+     - span bench at both temperature ends of every corner, and at the crossings outside CI
+   * - DR16 amplifier headroom at 1.62 V
+     - A2's PMOS pair at a 0.90 V input has no room for Vsg and its tail at ss, -40 C, and a PMOS OTA pair sees
+       only D_int for Vsg plus Vsd,sat.
+     - blocks freq_fast at ss_cold
+     - span top at 0.65 V for A2 with low-threshold NMOS loads; OTA with a low-threshold NMOS pair
+     - span bench prints a2_tail_vds_min_v and ota_tail_vds_min_v; see the note below
+   * - DR17 power-on pulse against a ramp with EN high
+     - A timed pulse spread 1.68 times by the R and C corners either ends 0.7 us late at ss_cold or lets FILT
+       rise during a 1 us ramp at ff_hot.
+     - blocks startup (ramp case)
+     - supply-level detector of standard-threshold devices in the sequencer, enabled only while EN is high
+     - startup bench's ramp case at every corner; the 100 us ramp is not run yet (signoff/pending)
+
+DR16 is only partly met. At ss, 1.62 V, -40 C and the fast end the OTA's common source sits at 29 mV, so its
+tails are in triode there (span bench, ss_cold). The loop still holds REP within 15 mV of VCI at that point, but
+the OTA's gain is low there and the row is listed in signoff/pending until the pair is widened.

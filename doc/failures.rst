@@ -12,19 +12,26 @@ which sit near threshold at D = 1.0 V (Vth 0.68 V at tt, 0.91 V at ss and -40 C)
 Vsg = Vsd = 1.0 V gave 114, 19.5 and 249 uA at tt, ss_cold and ff_hot. The loads are now low-threshold PMOS at
 L = 0.35 um (234, 149 and 309 uA, a spread of 2.1).
 
-**Frequency rows missed at the span ends.** With the span at D = 0.90 to 1.22 V the slow end runs at 146 MHz
+**Frequency rows missed at the span ends (first cut).** With the span at D = 0.90 to 1.22 V the slow end runs at 146 MHz
 (ss_cold, -40 C) to 527 MHz (ff_hot, 85 C), and the fast end at 392 to 841 MHz (span bench). Covering 300 to
 500 MHz with one span needs the fast end at ss_cold to exceed the slow end at ff_hot by 1.67 times, and this ring
 gives 0.74. Three node loads were run (MIM 7 x 7 um, 7.5 x 7.5 um with the first OTA, 7.5 x 7.5 um with the final
 OTA), and each trades one row against the other. The span can't widen much, since the OTA's input range holds the
 slow end and the ring-tail headroom at 1.62 V holds the fast end. The freq_slow and freq_fast rows stay open.
 
+**Loads at L = 0.35 um could not cover both span ends with one gain.** With the second plan's current-set
+control, loads of 16/0.35 um and an 88/0.25 um input pair gave 541 MHz at the fast end at ss and -40 C
+(D_int 0.963 V) at a gain of 550 uA/V, while the slow end at ff and 85 C was already 281 MHz (scratch ring with an
+ideal current and an ideal replica amplifier). At L = 0.35 um the window of gains that meets both ends was 1 to 3%
+wide or empty. The loads are now 40/0.5 um in ten fingers and the pair 36/0.5 um, which opens a window of 535 to
+599 uA/V in the same runs.
+
 **BSIM4 fatal check on two-finger devices.** nfet_01v8 with W = 4, L = 1, nf = 2 in the mirror stopped ngspice
 with "Dsub is negative" at tt, and W/nf = 2 um with nf above 1 tripped the u0 check at ss. Those devices are
 single fingers now.
 
-Replica bias
-------------
+Replica bias, first cut
+-----------------------
 
 **REP below the filtered control at the fast end.** The OTA's NMOS mirror (W = 4, L = 1) needed about 1.1 V of
 Vgs at 85 C, which pushed the input pair into triode. REP then sat 67 to 216 mV below the control and the hot
@@ -37,6 +44,84 @@ in weak inversion. The bypass is now a low-threshold NMOS (W = 20 um).
 **Filtered control 0.22 V at the end of a 1 us supply ramp with EN high.** The filter charges only through its
 100 kOhm. A power-up timer (5 pF from VDD, 1 MOhm to VSS) now holds a pair of switches across the resistor for
 about 1 us after a fast ramp, and the filtered control reaches 0.76 V at the ramp's end.
+
+Current-set bias
+----------------
+
+These were found on a scratch netlist of the new bias with the ring, at tt, ss_cold and ff_hot, before the bias
+was drawn in xschem.
+
+**IOTA at 0.30 V.** A standard-threshold PMOS diode of 4/0.5 um needs about 1.5 V of Vsg at 80 uA, which left the
+mirror's sink in triode. The diode is 32/0.5 um and IOTA sits about 1.15 V below VDD.
+
+**REP could not follow VCI at the slow end.** With a five-transistor OTA, the output could not fall below the
+pair's common source plus a saturation voltage, and at ff, 85 C and V(VCTRL) = 0.10 V VCI reached 1.64 V while
+REP stayed at 1.35 V, so the ring ran at 705 MHz at the slow end. The OTA is a current-mirror OTA whose output
+reaches about 0.2 V.
+
+**A2 off by 47 mV at the slow end.** The top of R_C sat at 0.147 V for a control of 0.10 V at ff, 85 C, because
+the PMOS output mirror of A2 (16/0.5 um) ran near triode with VCI close to VDD. The mirror is 48/1 um and 96/1 um,
+and the error is 24 mV there (span bench run of the scratch netlist).
+
+**The filter chain's own capacitance moved the period 12%.** The 6 MOhm chains carry about 0.2 pF of their own,
+and their inner nodes were still charging from VSS when FILT rose. VBNR then fell 23 mV and VBPR rose 35 mV over
+about 300 ns, and the period went from 1333 to 1491 ps at tt. With the ring removed the drift was the same, which
+pointed at the filter. Tap switches now tie the five inner nodes of each chain to the driven end while bypassed,
+and the period moves 0.3% over the same run.
+
+**Bypass too weak at ss_cold.** A standard-threshold NMOS bypass (W = 2 um) left VBNR 60 mV below VBN 60 ns after
+EN at ss, 1.62 V, -40 C, because VBN sits at mid-supply and body effect holds the switch near threshold. Widening
+it to 8 um still left 8 mV. The bypasses are now low-threshold transmission gates.
+
+**A half-size dummy on the bypass over-cancelled.** With the slow gate edge most channel charge already leaves
+through VBN, and the dummy's own charge moved the period by -0.5% at ss_cold and -0.6% at ff_hot (0.05% at tt).
+Without any dummy the single NMOS gave +1.7% at tt. The complementary bypass needs no dummy.
+
+**Replica loop unstable.** With the bypass switch between VBN and the ring's tail gates, the OTA saw only the
+replica tails above about 100 MHz, and the loop crossed at 660 to 840 MHz with 0 to 14 degrees (scratch pm run at
+tt). The OTA's pair is degenerated and VBN carries 1 pF, and the loop now crosses near 100 MHz with 70 degrees or
+more at every corner.
+
+**REP at 2.28 V and VCI at 2.21 V at EN (tt, 1.80 V).** The first OTA had a header over its whole load, so its
+diode nodes rose from VSS to VDD at EN and kicked both inputs through the pair's gate capacitance. The diode loads
+now stay on VDD, the common sources are parked at VDD, and only the output mirrors are switched. The largest
+excursion past a rail at EN fell to 242 mV (the OTA's common source, ff_hot).
+
+**A2's loop at 30 to 43 degrees at the fast end.** Doubling A2's output current for slew raised the loop's
+crossover to about 110 MHz, near the pole of its wide PMOS mirror. A2's pair is degenerated with 10 kOhm and the
+capacitor on VCI is 1.2 pF, and the margin is 56 degrees or more at the fast end.
+
+**VBPR too slow to follow VBP.** With 2 pF on VBPR the transmission gate and the VBP replica left VBPR 23 mV above
+VBP when FILT rose. The frequency is about ten times less sensitive to VBP than to VBN, so VBPR's capacitor is now
+0.5 pF.
+
+**Gain centred on the span.** At R_C = 17 kOhm the slow end at ff, 85 C read 283.9 MHz and the fast end at ss,
+-40 C 657.9 MHz (span bench). R_C is 18.5 kOhm, which trades the excess at the fast end for margin at the slow
+end. The span itself stays at V(VCTRL) = 0.10 to 0.65 V.
+
+**Settling after EN at ss_cold and ff_hot (open).** At 400 MHz the clock settles in 34.5 ns at tt but 44.2 ns at
+ss_cold and 43.8 ns at ff_hot (top bench), and at the span ends in up to 86.9 ns (startup bench). With EN low VCI
+sits at VDD, and A2 slews it down by 0.5 to 1 V with 80 uA into 1.2 pF, undershoots and then settles with its loop's
+crossover of 20 to 30 MHz at the 400 MHz control. Three tries were run on the scratch netlist at ff_hot. Doubling
+A2's output current with a 0.8 pF capacitor left 37.5 degrees at tt. A 3 kOhm zero in series with that capacitor
+settled at tt in about 25 ns but lifted the crossover past the zero (256 MHz at tt), with 29 to 43 degrees at the
+fast end.
+Shrinking A2's PMOS mirror to 24/0.5 and 48/0.5 um removed the undershoot but approached from the slow side more
+slowly (1.5% off at 50 ns at ff_hot) and moved the slow end at ff, 85 C to 298 MHz. The row stays open.
+
+**Clock overshoot after EN (open).** For a few cycles after EN the clock runs up to 20% fast (2.05 ns periods at
+400 MHz at tt), so the wake rows read 1.043 ns high and 1.093 ns low against 1.125 (stop bench). VBP starts at VDD
+and lags VBN by about 7 ns. Parking VBPR at VSS with the VBP bypass open while EN is low (scratch run) made the
+clock fast for longer instead (1.55 ns periods at 15 ns), and was not kept.
+
+**OTA headroom at ss_cold (open).** At the fast end at ss, 1.62 V, -40 C VCI is 0.65 V and the low-threshold
+pair's common source sits at 29 to 44 mV, so its tails run in triode. Doubling the pair to 64/0.5 um moved it to
+61 mV, and adding 32/0.5 um tails with R_C raised to 20 kOhm to 50 mV (scratch span runs). A level shift of both
+inputs is the likely fix.
+
+**Duty cycle off centre with the smaller swing.** With the ring swinging about 0.65 V at 400 MHz the duty cycle
+at tt fell to 48.98% and the 20-sample spread reached 43.4 to 52.9% (duty bench). The internal clock's series
+PMOS pair is now 2.0 um (50.46% at tt, top bench).
 
 Converter and driver
 --------------------

@@ -1,14 +1,17 @@
 # Phase-noise estimate of the CHRYS ring from its ISF, as a signoff command bench
 source [file join [file dirname [file normalize [info script]]] isf.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches netlist.tcl]
 
 namespace eval extract {
     variable top spice/chrys.spice
     variable target 400e6
-    # D_slow to D_fast
-    # The search reaches past the control span, because the estimate is for 400 MHz wherever that lies.
-    variable grid {0.70 0.85 1.00 1.15 1.30 1.45}
+    # V(VCTRL) on VSS. The search reaches past the control span, because the estimate is for 400 MHz
+    # wherever that lies.
+    variable grid {0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75}
     variable settle 50e-9
-    variable orbit_settle 80e-9
+    # FILT rises 40 to 60 ns after EN, and the orbit needs 25 periods after it
+    variable orbit_settle 140e-9
+    variable filter_periods 4
     variable charge_fraction 0.01
     variable test_charge 1e-15
     variable bias_step 0.01
@@ -48,169 +51,30 @@ proc extract::options {argv} {
     }
 }
 
-# SPICE reading
-
-# Returns the statements of a file, continuations joined, in lower case.
-# xschem comments out the top cell's .subckt and .ends, so those come back.
-proc extract::statements {path} {
-    set channel [open $path r]
-    set text [string tolower [read $channel]]
-    close $channel
-    set result {}
-    foreach line [split $text \n] {
-        regsub {^\*\*(\.subckt|\.ends)} $line {\1} line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        regsub {\s*;.*$} $line {} line
-        regsub -all {\s*=\s*} $line {=} line
-        if {[string index $line 0] eq "+"} {
-            if {[llength $result] == 0} continue
-            lset result end "[lindex $result end] [string trim [string range $line 1 end]]"
-        } else {
-            lappend result $line
-        }
-    }
-    return $result
-}
-
-# subckt name -> {ports statements}
-proc extract::subcircuits {path} {
-    set library [dict create]
-    set name ""
-    foreach line [statements $path] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            .subckt {
-                set name [lindex $words 1]
-                set ports {}
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] < 0} {lappend ports $word}
-                }
-                set body {}
-            }
-            .ends {
-                if {$name ne ""} {dict set library $name [list $ports $body]}
-                set name ""
-            }
-            default {
-                if {$name ne ""} {lappend body $line}
-            }
-        }
-    }
-    return $library
-}
-
-# Splits an element line into name, nodes, model and parameters
-proc extract::element {line} {
-    set words [regexp -all -inline {\S+} $line]
-    set name [lindex $words 0]
-    set plain {}
-    set parameters {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} {lappend parameters $word} else {lappend plain $word}
-    }
-    switch -- [string index $name 0] {
-        x {set count [expr {[llength $plain] - 1}]}
-        m {set count 4}
-        q {set count 3}
-        e - g {set count 4}
-        default {set count 2}
-    }
-    set nodes [lrange $plain 0 $count-1]
-    set rest [lrange $plain $count end]
-    return [list $name $nodes $rest $parameters]
-}
-
 proc extract::is_mosfet {model} {
     return [regexp {^sky130_fd_pr__[np]fet} $model]
 }
 
-# Nodes through a port map, ground kept as 0 and inner nodes given a prefix
-proc extract::map_nodes {nodes map prefix} {
-    lmap node $nodes {
-        if {[dict exists $map $node]} {
-            dict get $map $node
-        } elseif {$node in {0 gnd}} {
-            string cat 0
-        } else {
-            string cat $prefix $node
-        }
-    }
-}
-
-# Nodes of an instance that are neither ports nor ground, with the prefix
-proc extract::inner_nodes {nodes map prefix} {
-    set inner {}
-    foreach node $nodes {
-        if {![dict exists $map $node] && $node ni {0 gnd}} {
-            lappend inner $prefix$node
-        }
-    }
-    return $inner
-}
-
-# Devices of a subcircuit with ngspice's flattened node names
-proc extract::flatten {library cell map path} {
-    lassign [dict get $library $cell] ports body
-    set devices {}
-    foreach line $body {
-        lassign [element $line] name nodes rest parameters
-        if {[string index $name 0] ne "x"} continue
-        set model [lindex $rest 0]
-        set mapped [map_nodes $nodes $map "$path."]
-        if {[dict exists $library $model]} {
-            set child [dict create]
-            foreach port [lindex [dict get $library $model] 0] node $mapped {
-                dict set child $port $node
-            }
-            lappend devices {*}[flatten $library $model $child "$path.$name"]
-        } elseif {[is_mosfet $model]} {
-            lappend devices [dict create name "$path.$name" nodes $mapped \
-                model $model parameters $parameters]
-        }
-    }
-    return $devices
-}
-
-# Every net of a subcircuit instance, for .save and .ic
-proc extract::nets {library cell map path} {
-    if {![dict exists $library $cell]} {return {}}
-    lassign [dict get $library $cell] ports body
-    set result {}
-    foreach line $body {
-        lassign [element $line] name nodes rest parameters
-        set mapped [map_nodes $nodes $map "$path."]
-        lappend result {*}[inner_nodes $nodes $map "$path."]
-        if {[string index $name 0] eq "x" && [dict exists $library [lindex $rest 0]]} {
-            set child [dict create]
-            foreach port [lindex [dict get $library [lindex $rest 0]] 0] node $mapped {
-                dict set child $port $node
-            }
-            lappend result {*}[nets $library [lindex $rest 0] $child "$path.$name"]
-        }
-    }
-    return [lsort -unique $result]
-}
-
 # Bench
 
-# Builds one copy of the chip with its own bench sources. Options:
-#   drop D, enable edge|high, vbn and vbp series offsets, inject {charge time}.
+# Builds one copy of the chip with its own bench sources. Options: control V(VCTRL),
+# enable edge|high, vbn and vbp series offsets at the ring, inject {charge time}, hold 1 for FILT high.
 proc extract::copy {tag args} {
     variable design
-    set options [dict merge {drop 1.0 enable edge vbn 0 vbp 0 inject {}} $args]
+    set options [dict merge {control 0.35 enable edge vbn 0 vbp 0 inject {} hold 0} $args]
     lassign [dict get $design top] ports body
     set bench [dict create]
     foreach port $ports {dict set bench $port "${tag}_$port"}
     foreach port [dict get $design supply] {dict set bench $port vdd}
     foreach port [dict get $design ground] {dict set bench $port 0}
+    set iref [dict get $bench [dict get $design iref]]
 
     set lines {}
     lappend lines "* copy $tag"
     lappend lines "v${tag}_ref ${tag}_refsup 0 dc {vdd}"
-    lappend lines "i${tag}_ref ${tag}_refsup [dict get $bench [dict get $design iref]] dc 20u"
-    lappend lines "r${tag}_ref ${tag}_refsup [dict get $bench [dict get $design iref]] 10meg"
-    lappend lines "c${tag}_ref ${tag}_refsup [dict get $bench [dict get $design iref]] 0.2p"
+    lappend lines "i${tag}_ref ${tag}_refsup $iref dc 20u"
+    lappend lines "r${tag}_ref ${tag}_refsup $iref 10meg"
+    lappend lines "c${tag}_ref ${tag}_refsup $iref 0.2p"
     if {[dict get $options enable] eq "edge"} {
         lappend lines "v${tag}_enb ${tag}_enb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)"
         # a simulated ring can rest at its balance point, so P0 gets 2 fC after EN
@@ -219,13 +83,24 @@ proc extract::copy {tag args} {
         lappend lines "v${tag}_enb ${tag}_enb 0 dc 0"
     }
     lappend lines "x${tag}_enb ${tag}_enb 0 0 vdd vdd [dict get $bench [dict get $design en]] sky130_fd_sc_hd__inv_1"
-    lappend lines [format "v%s_ctl vdd %s_vcs dc %.6f ac 1" $tag $tag [dict get $options drop]]
+    lappend lines [format "v%s_ctl %s_vcs 0 dc %.6f ac 1" $tag $tag [dict get $options control]]
     lappend lines "r${tag}_ctl ${tag}_vcs [dict get $bench [dict get $design vctrl]] 10k"
     lappend lines "c${tag}_load [dict get $bench [dict get $design clk]] 0 100f"
 
+    # An operating point leaves the sequencer's counter in any state, so runs that start from one
+    # take FILT from a source at VDD and leave the sequencer's own pin open.
+    if {[dict get $options hold]} {
+        set filt [netlist::map_nodes filt $bench "${tag}_"]
+        lappend lines "v${tag}_filt $filt 0 dc {vdd}"
+    }
+
     foreach line $body {
-        lassign [element $line] name nodes rest parameters
-        set mapped [map_nodes $nodes $bench "${tag}_"]
+        if {[string index $line 0] eq "."} {
+            lappend lines $line
+            continue
+        }
+        lassign [netlist::element $line] name nodes rest parameters
+        set mapped [netlist::map_nodes $nodes $bench "${tag}_"]
         set instance "[string index $name 0]${tag}_[string range $name 1 end]"
         if {$name eq [dict get $design ring instance]} {
             foreach pin {vbn vbp} {
@@ -236,6 +111,9 @@ proc extract::copy {tag args} {
                 lset mapped $index "${outer}_ring"
                 lappend lines [format "v%s_%s %s_ring %s dc %.6f" $tag $pin $outer $outer $step]
             }
+        }
+        if {$name eq [dict get $design sequencer instance] && [dict get $options hold]} {
+            lset mapped [dict get $design sequencer filt] "${tag}_filt_seq"
         }
         lappend lines [join [concat $instance $mapped $rest $parameters]]
     }
@@ -403,10 +281,14 @@ proc extract::negate {values} {
     return $result
 }
 
-# Frequency from the last rising differential crossings of P2/N2
-proc extract::frequency {vectors tag {strict 1}} {
+# Frequency from the last rising differential crossings of P2/N2, after a given time. The strict
+# form compares the last ten periods with the ten before them.
+proc extract::frequency {vectors tag {strict 1} {after 0.0}} {
     set times [dict get $vectors time]
-    set crossings [isf::crossings $times [difference $vectors $tag p2 n2] 0.0 0.0 0.05]
+    set crossings [isf::crossings $times [difference $vectors $tag p2 n2] 0.0 $after 0.05]
+    if {$after > 0.0 && [llength $crossings] < 21} {
+        error [format "copy %s makes %d crossings after %.1f ns, 21 needed" $tag [llength $crossings] [expr {$after * 1e9}]]
+    }
     if {[llength $crossings] < 6} {
         error "copy $tag made [llength $crossings] crossings, the ring did not oscillate"
     }
@@ -423,6 +305,22 @@ proc extract::frequency {vectors tag {strict 1}} {
     return [expr {1.0 / $period}]
 }
 
+# Time at which FILT of one copy rises through half the supply
+proc extract::filter_rise {vectors tag} {
+    set net ${tag}_filt
+    if {![dict exists $vectors $net]} {
+        error "the run holds no FILT of copy $tag"
+    }
+    set times [dict get $vectors time]
+    set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set rises [isf::crossings $times [dict get $vectors $net] $level 0.0 [expr {0.25 * $level}]]
+    if {[llength $rises] == 0} {
+        error [format "FILT of copy %s never rises in the %.1f ns run, so the filter is never engaged" \
+            $tag [expr {[lindex $times end] * 1e9}]]
+    }
+    return [lindex $rises 0]
+}
+
 # Design
 
 proc extract::load_design {} {
@@ -430,8 +328,8 @@ proc extract::load_design {} {
     variable top
     variable top_cells
     variable work
-    set library [subcircuits $::env(SIGNOFF_NETLIST)]
-    set toplevel [subcircuits $top]
+    set library [netlist::load [list $::env(SIGNOFF_NETLIST)]]
+    set toplevel [netlist::load [list $top]]
     if {![dict exists $toplevel chrys]} {
         error "$top holds no subcircuit chrys"
     }
@@ -442,23 +340,32 @@ proc extract::load_design {} {
     }
     set library [dict merge $library $toplevel]
     lassign [dict get $toplevel chrys] ports body
-    if {[llength $ports] != 6} {
-        error "chrys has ports $ports, expected VDD VSS EN IREF VCTRL CLK"
+    foreach port {vdd vss en iref vctrl clk ready} {
+        if {$port ni $ports} {
+            error "chrys has ports $ports, expected VDD VSS EN IREF VCTRL CLK READY"
+        }
     }
-    lassign $ports vdd vss en iref vctrl clk
     set design [dict create top [dict get $toplevel chrys] library $library \
-        supply [list $vdd] ground [list $vss] en $en iref $iref vctrl $vctrl clk $clk]
+        supply vdd ground vss en en iref iref vctrl vctrl clk clk]
 
-    set found 0
+    set rings {}
+    set sequencers {}
     foreach line $body {
-        lassign [element $line] name nodes rest parameters
-        if {[lindex $rest 0] ne "chrys_ring"} continue
-        incr found
-        set ring [dict create instance $name nets $nodes]
+        if {[string index $line 0] eq "."} continue
+        lassign [netlist::element $line] name nodes rest parameters
+        switch -- [lindex $rest 0] {
+            chrys_ring {lappend rings [dict create instance $name nets $nodes]}
+            chrys_seq {lappend sequencers [dict create instance $name filt [lsearch -exact $nodes filt]]}
+        }
     }
-    if {$found != 1} {
-        error "chrys instantiates chrys_ring $found times, expected once"
+    if {[llength $rings] != 1} {
+        error "chrys instantiates chrys_ring [llength $rings] times, expected once"
     }
+    if {[llength $sequencers] != 1 || [dict get [lindex $sequencers 0] filt] < 0} {
+        error "chrys needs exactly one chrys_seq that drives FILT"
+    }
+    dict set design sequencer [lindex $sequencers 0]
+    set ring [lindex $rings 0]
     set ringports [lindex [dict get $library chrys_ring] 0]
     foreach port {p0 p1 p2 p3 n0 n1 n2 n3 vbn vbp vbd vdd vss} {
         set index [lsearch -exact $ringports $port]
@@ -476,53 +383,45 @@ proc extract::load_design {} {
     close $channel
 }
 
-# Ring devices and nets of one copy, with ngspice's names
+# Bench nets of the top level's ports in one copy
+proc extract::bench_map {tag} {
+    variable design
+    set map [dict create]
+    foreach port [lindex [dict get $design top] 0] {dict set map $port "${tag}_$port"}
+    foreach port [dict get $design supply] {dict set map $port vdd}
+    foreach port [dict get $design ground] {dict set map $port 0}
+    return $map
+}
+
+# Ring devices of one copy, with ngspice's names
 proc extract::ring_devices {tag} {
     variable design
-    set library [dict get $design library]
     set ring [dict get $design ring]
-    set map [dict create]
-    foreach port [lindex [dict get $library chrys_ring] 0] net [dict get $ring nets] {
-        if {$net in {0 gnd} || $net in [dict get $design ground]} {
-            dict set map $port 0
-        } elseif {$net in [dict get $design supply]} {
-            dict set map $port vdd
-        } else {
-            dict set map $port "${tag}_$net"
-        }
-    }
+    set nets [netlist::map_nodes [dict get $ring nets] [bench_map $tag] "${tag}_"]
     set instance [dict get $ring instance]
     set path "[string index $instance 0]${tag}_[string range $instance 1 end]"
-    return [flatten $library chrys_ring $map $path]
+    set devices [netlist::flatten [dict get $design library] chrys_ring $nets $path]
+    return [lmap device $devices {
+        if {[is_mosfet [dict get $device model]]} {set device} else continue
+    }]
 }
 
 proc extract::copy_nets {tag} {
     variable design
     set library [dict get $design library]
-    lassign [dict get $design top] ports body
-    set map [dict create]
-    foreach port $ports {dict set map $port "${tag}_$port"}
-    foreach port [dict get $design supply] {dict set map $port vdd}
-    foreach port [dict get $design ground] {dict set map $port 0}
+    set map [bench_map $tag]
     set result {}
-    foreach line $body {
-        lassign [element $line] name nodes rest parameters
-        set mapped [map_nodes $nodes $map "${tag}_"]
-        lappend result {*}[inner_nodes $nodes $map "${tag}_"]
-        if {[string index $name 0] eq "x"} {
-            set model [lindex $rest 0]
-            if {[dict exists $library $model]} {
-                set child [dict create]
-                foreach port [lindex [dict get $library $model] 0] node $mapped {
-                    dict set child $port $node
-                }
-                set instance "x${tag}_[string range $name 1 end]"
-                lappend result {*}[nets $library $model $child $instance]
-            }
+    foreach line [lindex [dict get $design top] 1] {
+        if {[string index $line 0] eq "."} continue
+        lassign [netlist::element $line] name nodes rest parameters
+        set mapped [netlist::map_nodes $nodes $map "${tag}_"]
+        foreach node $mapped {
+            if {[string match ${tag}_* $node]} {lappend result $node}
         }
-    }
-    foreach port [list [dict get $design en] [dict get $design iref] [dict get $design vctrl] [dict get $design clk]] {
-        lappend result [dict get $map $port]
+        set model [lindex $rest 0]
+        if {[string index $name 0] eq "x" && [dict exists $library $model]} {
+            lappend result {*}[netlist::nets $library $model $mapped "x${tag}_[string range $name 1 end]"]
+        }
     }
     return [lsort -unique $result]
 }
@@ -536,14 +435,14 @@ proc extract::search {} {
     set body {}
     set saves {}
     set index 0
-    foreach drop $grid {
-        lappend body {*}[copy s$index drop $drop]
+    foreach control $grid {
+        lappend body {*}[copy s$index control $control]
         lappend saves "v([node s$index p2])" "v([node s$index n2])"
         incr index
     }
-    set control [list "save $saves" \
+    set commands [list "save $saves" \
         [format "tran 20p %.4g 0 20p" $settle] "set filetype=binary" "write search.raw"]
-    simulate [list [deck search "* control search at 400 MHz" $body $control]]
+    simulate [list [deck search "* control search at 400 MHz" $body $commands]]
     set vectors [rawfile [file join $extract::work search.raw]]
     set frequencies {}
     # a copy that stopped near threshold counts as 0 Hz, below the target
@@ -557,45 +456,52 @@ proc extract::search {} {
         lappend frequencies $f
     }
     set previous {}
-    foreach drop $grid f $frequencies {
+    foreach control $grid f $frequencies {
         if {$previous ne ""} {
-            lassign $previous d0 f0
+            lassign $previous v0 f0
             if {($f0 - $target) * ($f - $target) <= 0 && $f != $f0} {
-                set drop400 [expr {$d0 + ($target - $f0) * ($drop - $d0) / ($f - $f0)}]
-                set slope [expr {($f - $f0) / ($drop - $d0)}]
-                return [list $drop400 $slope $frequencies]
+                set control400 [expr {$v0 + ($target - $f0) * ($control - $v0) / ($f - $f0)}]
+                set slope [expr {($f - $f0) / ($control - $v0)}]
+                return [list $control400 $slope $frequencies]
             }
         }
-        set previous [list $drop $f]
+        set previous [list $control $f]
     }
-    error [format "400 MHz lies outside the search grid (%s MHz at D = %s V)" \
+    error [format "400 MHz lies outside the search grid (%s MHz at V(VCTRL) = %s V)" \
         [join [lmap f $frequencies {format %.1f [expr {$f / 1e6}]}] ", "] [join $grid ", "]]
 }
 
-# One steady orbit with the VBN and VBP sensitivities and the node capacitance
-proc extract::orbit {drop} {
+# One steady orbit with the filter engaged, the VBNR and VBPR sensitivities and the node capacitance
+proc extract::orbit {control} {
     variable orbit_settle
+    variable filter_periods
     variable bias_step
     variable test_charge
     variable target
     set period [expr {1.0 / $target}]
     set kick [expr {$orbit_settle - 2.5 * $period}]
-    set body [concat [copy a drop $drop] [copy b drop $drop vbn $bias_step] \
-        [copy c drop $drop vbp $bias_step] [copy d drop $drop inject [list $test_charge $kick]]]
+    set body [concat [copy a control $control] [copy b control $control vbn $bias_step] \
+        [copy c control $control vbp $bias_step] [copy d control $control inject [list $test_charge $kick]]]
     set saves {}
     foreach net [copy_nets a] {lappend saves "v($net)"}
     foreach tag {b c d} {
         foreach port {p0 n0 p2 n2} {lappend saves "v([node $tag $port])"}
     }
+    foreach tag {b c} {lappend saves "v(${tag}_filt)"}
     set step [expr {$period / $extract::steps}]
-    set control [list "save [join $saves]" \
+    set commands [list "save [join $saves]" \
         [format "tran %.4g %.4g 0 %.4g" $step $orbit_settle $step] "set filetype=binary" "write orbit.raw"]
-    simulate [list [deck orbit "* steady orbit and bias sensitivities" $body $control]]
+    simulate [list [deck orbit "* steady orbit and bias sensitivities" $body $commands]]
     set vectors [rawfile [file join $extract::work orbit.raw]]
 
-    set fa [frequency $vectors a]
-    set gain_vbn [expr {([frequency $vectors b] - $fa) / $bias_step}]
-    set gain_vbp [expr {([frequency $vectors c] - $fa) / $bias_step}]
+    # every frequency comes from periods after the copy's own FILT has risen
+    set filter [filter_rise $vectors a]
+    set engaged [expr {$filter + $filter_periods * $period}]
+    set fa [frequency $vectors a 1 $engaged]
+    set fb [frequency $vectors b 1 [expr {[filter_rise $vectors b] + $filter_periods * $period}]]
+    set fc [frequency $vectors c 1 [expr {[filter_rise $vectors c] + $filter_periods * $period}]]
+    set gain_vbn [expr {($fb - $fa) / $bias_step}]
+    set gain_vbp [expr {($fc - $fa) / $bias_step}]
 
     # the kicked copy follows copy a exactly until the kick
     set times [dict get $vectors time]
@@ -604,15 +510,16 @@ proc extract::orbit {drop} {
     isf::positive "voltage step from the test charge" $jump
     set capacitance [expr {$test_charge / $jump}]
     return [dict create vectors $vectors frequency $fa gain_vbn $gain_vbn gain_vbp $gain_vbp \
-        capacitance $capacitance]
+        capacitance $capacitance filter $filter]
 }
 
-# Node voltages of copy a at time t, as .ic lines for the given copies
+# Node voltages of copy a at time t, as .ic lines for the given copies. FILT is left out,
+# because those copies hold it from a source.
 proc extract::state {vectors t tags} {
     set times [dict get $vectors time]
     set lines {}
     dict for {name values} $vectors {
-        if {$name eq "time" || ![regexp {^(x?)a_(.*)$} $name -> prefix rest]} continue
+        if {$name eq "time" || $name eq "a_filt" || ![regexp {^(x?)a_(.*)$} $name -> prefix rest]} continue
         if {[regexp {_(refsup|enb|vcs)$} $name]} continue
         set value [at $times $values $t]
         foreach tag $tags {
@@ -622,23 +529,23 @@ proc extract::state {vectors t tags} {
     return $lines
 }
 
-proc extract::injection_deck {name vectors start drop charge period} {
+proc extract::injection_deck {name vectors start control charge period} {
     variable lead_periods
     variable recovery_periods
     variable measure_periods
     set lead [expr {$lead_periods * $period}]
     set stop [expr {$lead + ($recovery_periods + $measure_periods + 0.5) * $period}]
-    set body [concat [copy a drop $drop enable high] \
-        [copy b drop $drop enable high inject [list $charge $lead]] \
+    set body [concat [copy a control $control enable high hold 1] \
+        [copy b control $control enable high hold 1 inject [list $charge $lead]] \
         [state $vectors [expr {$start - $lead}] {a b}]]
     set saves {}
     foreach tag {a b} {
         foreach port {p2 n2} {lappend saves "v([node $tag $port])"}
     }
     set step [expr {$period / $extract::steps}]
-    set control [list "save [join $saves]" \
+    set commands [list "save [join $saves]" \
         [format "tran %.4g %.4g 0 %.4g" $step $stop $step] "set filetype=binary" "write $name.raw"]
-    return [deck $name "* charge injection" $body $control]
+    return [deck $name "* charge injection" $body $commands]
 }
 
 proc extract::injection_shift {name period} {
@@ -783,15 +690,57 @@ proc extract::noise_file {path} {
     return $spectrum
 }
 
-# Noise at VBN and VBP weighted by the ring's gains, as frequency noise
-proc extract::control_noise {drop gain_vbn gain_vbp frequencies} {
-    set body [copy a drop $drop enable high]
+# Frequency noise from one .noise of df/dVBNR V(VBNR) + df/dVBPR V(VBPR), so that the two lines'
+# correlation counts. Returns its white and flicker parts in Hz^2/Hz.
+proc extract::control_noise {control gain_vbn gain_vbp frequencies} {
+    set body [copy a control $control enable high hold 1]
     lappend body [format "efm1 fm1 0 %s 0 %.6e" [node a vbn] $gain_vbn]
     lappend body [format "efm2 fm fm1 %s 0 %.6e" [node a vbp] $gain_vbp]
-    set control [list "noise v(fm) va_ctl dec 5 [lindex $frequencies 0] [lindex $frequencies end]" \
-        "setplot previous" "wrdata fm.txt onoise_spectrum"]
-    simulate [list [deck control "* frequency noise from the bias lines" $body $control]]
-    return [noise_file [file join $extract::work fm.txt]]
+    set commands [list "noise v(fm) va_ctl dec 5 [lindex $frequencies 0] [lindex $frequencies end] 1" \
+        "setplot previous" "set wr_vecnames" "set wr_singlescale" "wrdata fm.txt all"]
+    simulate [list [deck control "* frequency noise from the bias lines" $body $commands]]
+    return [generators [file join $extract::work fm.txt]]
+}
+
+# Splits a .noise output written with every generator (wrdata with names, one scale) into
+# {white spectrum flicker spectrum}, each frequency -> V^2/Hz. The flicker part sums the 1overf
+# generators, and the white part is the rest of onoise_spectrum. Filters in the path shape
+# both parts alike, so no fitted law stands in for them.
+proc extract::generators {path} {
+    if {![file readable $path]} {error "simulation wrote no $path"}
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set scale [lsearch -exact $names frequency]
+    set total [lsearch -exact $names onoise_spectrum]
+    if {$scale < 0 || $total < 0} {
+        error "$path has no frequency and onoise_spectrum columns"
+    }
+    set flicker_columns [lsearch -all -regexp $names {^onoise.*1overf$}]
+    if {[llength $flicker_columns] == 0} {
+        error "$path holds no flicker generator"
+    }
+    set white {}
+    set flicker {}
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "$path has a row of [llength $values] values under [llength $names] names"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {error "$path holds \"$value\""}
+        }
+        set sum 0.0
+        foreach column $flicker_columns {
+            set sum [expr {$sum + [lindex $values $column]**2}]
+        }
+        set f [lindex $values $scale]
+        lappend white $f [expr {max([lindex $values $total]**2 - $sum, 0.0)}]
+        lappend flicker $f $sum
+    }
+    if {[llength $white] == 0} {error "$path holds no spectrum"}
+    return [list $white $flicker]
 }
 
 proc extract::value_at {spectrum f} {
@@ -870,6 +819,58 @@ proc extract::effective {stage noise isf_of count} {
 
 # Main
 
+# Rows of {offset ring_white ring_flicker bias_white bias_flicker}, each term as a fraction of the
+# carrier power per hertz, from the ring's rows {offset white flicker} and the two parts of the
+# frequency noise in Hz^2/Hz
+proc extract::table {ring fm_white fm_flicker} {
+    set table {}
+    foreach row $ring {
+        lassign $row frequency white flicker
+        lappend table [list $frequency $white $flicker \
+            [isf::fm_term [value_at $fm_white $frequency] $frequency] \
+            [isf::fm_term [value_at $fm_flicker $frequency] $frequency]]
+    }
+    return $table
+}
+
+# 1/f^3 corner of the whole estimate: ring flicker through c0 and the flicker of the bias lines
+# against ring white and the white noise of the bias lines
+proc extract::corner {table} {
+    isf::crossover [lmap row $table {lindex $row 0}] \
+        [lmap row $table {expr {[lindex $row 1] + [lindex $row 3]}}] \
+        [lmap row $table {expr {[lindex $row 2] + [lindex $row 4]}}]
+}
+
+# A corner outside the table is printed at the table's end that bounds it, so a corner above
+# the highest offset still reads as missed.
+proc extract::corner_lines {table} {
+    set corner [corner $table]
+    set lines {}
+    set lowest [lindex [lsort -real [lmap row $table {lindex $row 0}]] 0]
+    set highest [lindex [lsort -real [lmap row $table {lindex $row 0}]] end]
+    if {$corner eq ""} {
+        lappend lines [format "The 1/f^3 corner lies below the lowest offset (%.3g Hz), which is printed." $lowest]
+        set corner $lowest
+    } elseif {$corner == $highest} {
+        lappend lines [format "The 1/f^3 corner lies above the highest offset (%.3g Hz), which is printed." $highest]
+    }
+    foreach row $table {
+        lassign $row frequency - ring_flicker - bias_flicker
+        if {abs(log($frequency / $extract::offset)) < 0.01 && $ring_flicker + $bias_flicker > 0} {
+            lappend lines [format "The 1/f^3 part at %.3g MHz is %.0f%% ring flicker and %.0f%% bias-line flicker." \
+                [expr {$frequency / 1e6}] [expr {100 * $ring_flicker / ($ring_flicker + $bias_flicker)}] \
+                [expr {100 * $bias_flicker / ($ring_flicker + $bias_flicker)}]]
+        }
+    }
+    lappend lines [format "corner_1f3_khz = %.1f" [expr {$corner / 1e3}]]
+    return $lines
+}
+
+# dBc/Hz of a term, or -999 for none
+proc extract::level {term} {
+    expr {$term > 0 ? [format %.2f [isf::dbc $term]] : -999}
+}
+
 proc extract::main {argv} {
     variable work
     variable target
@@ -892,12 +893,12 @@ proc extract::main {argv} {
     load_design
 
     # control for 400 MHz
-    lassign [search] drop slope frequencies
+    lassign [search] control slope frequencies
     for {set attempt 0} {$attempt < 3} {incr attempt} {
-        set orbit [orbit $drop]
+        set orbit [orbit $control]
         set f [dict get $orbit frequency]
         if {abs($f - $target) < 2e-3 * $target} break
-        set drop [expr {$drop + ($target - $f) / $slope}]
+        set control [expr {$control + ($target - $f) / $slope}]
     }
     if {abs($f - $target) >= 2e-3 * $target} {
         error [format "control search ended at %.2f MHz" [expr {$f / 1e6}]]
@@ -937,7 +938,7 @@ proc extract::main {argv} {
     set decks {}
     for {set k 0} {$k < $count} {incr k} {
         set t [expr {$start + ($k + 0.5) * $period / $count}]
-        lappend decks [injection_deck inject_$k $vectors $t $drop $charge $period]
+        lappend decks [injection_deck inject_$k $vectors $t $control $charge $period]
     }
     simulate $decks
     set gamma {}
@@ -952,7 +953,7 @@ proc extract::main {argv} {
     set decks {}
     foreach k $picked {
         set t [expr {$start + ($k + 0.5) * $period / $count}]
-        lappend decks [injection_deck half_$k $vectors $t $drop [expr {$charge / 2.0}] $period]
+        lappend decks [injection_deck half_$k $vectors $t $control [expr {$charge / 2.0}] $period]
     }
     simulate $decks
     set reference {}
@@ -1018,9 +1019,9 @@ proc extract::main {argv} {
 
     # phase noise over the offsets
     set stages [expr {$nodes / 2}]
-    set spectrum_fm [control_noise $drop [dict get $orbit gain_vbn] [dict get $orbit gain_vbp] $frequencies]
-    set first [lindex [dict get [lindex $noise 0 0] spectrum] 0]
-    set table {}
+    lassign [control_noise $control [dict get $orbit gain_vbn] [dict get $orbit gain_vbp] $frequencies] \
+        fm_white fm_flicker
+    set ring {}
     foreach {frequency unused} [dict get [lindex $noise 0 0] spectrum] {
         if {$frequency > 1.01e7} continue
         set white 0.0
@@ -1037,13 +1038,9 @@ proc extract::main {argv} {
             set white [expr {$white + $stages * [isf::white_term 1.0 [isf::effective_white $samples $psd_white] $qmax $frequency]}]
             set flicker [expr {$flicker + $stages * [isf::flicker_term [isf::effective_c0 $samples $psd_flicker] 1.0 $qmax $frequency]}]
         }
-        set fm [isf::fm_term [value_at $spectrum_fm $frequency] $frequency]
-        lappend table [list $frequency $white $flicker $fm]
+        lappend ring [list $frequency $white $flicker]
     }
-
-    # 1/f^3 corner of the ring devices, where their flicker term meets the white one
-    set corner [isf::crossover [lmap row $table {lindex $row 0}] [lmap row $table {lindex $row 1}] \
-        [lmap row $table {lindex $row 2}]]
+    set table [table $ring $fm_white $fm_flicker]
 
     # report
     set row ""
@@ -1051,36 +1048,29 @@ proc extract::main {argv} {
         if {abs(log([lindex $candidate 0] / $offset)) < 0.01} {set row $candidate}
     }
     if {$row eq ""} {error "no noise point at the 1 MHz offset"}
-    lassign $row frequency white flicker fm
-    set total [expr {$white + $flicker + $fm}]
+    lassign $row frequency white flicker bias_white bias_flicker
+    set total [expr {$white + $flicker + $bias_white + $bias_flicker}]
     set channel [open [file join $work isf_p0.txt] w]
     puts $channel "# ISF of P0 at 32 phases from its differential rising crossing"
     foreach value $gamma {puts $channel [format %.6f $value]}
     close $channel
     set channel [open [file join $work phase_noise.txt] w]
-    puts $channel "# offset_hz ring_white ring_flicker control_fm (dBc/Hz)"
+    puts $channel "# offset_hz ring_white ring_flicker bias_white bias_flicker (dBc/Hz)"
     foreach entry $table {
-        lassign $entry point w fl m
-        puts $channel [format "%.4e %.2f %.2f %.2f" $point [isf::dbc $w] [expr {$fl > 0 ? [isf::dbc $fl] : -999}] [expr {$m > 0 ? [isf::dbc $m] : -999}]]
+        puts $channel [join [concat [format %.4e [lindex $entry 0]] [lmap term [lrange $entry 1 end] {level $term}]]]
     }
     close $channel
 
     set series [isf::fourier $gamma]
-    puts [format "Phase-noise estimate (ISF and .noise, no periodic noise analysis): D %.4f V, %.2f MHz, P0 ISF c0 %.3f and gamma_rms %.3f for q_max %.1f fC (%.1f fF, %.3f V swing), linearity within %.1f%% of the peak" \
-        $drop [expr {$f / 1e6}] [dict get $series c0] [isf::rms $gamma] [expr {$qmax * 1e15}] \
-        [expr {$capacitance * 1e15}] $swing [expr {100 * $linearity}]]
-    puts [format "At 1 MHz: ring white %.1f, ring flicker %.1f, bias lines %.1f dBc/Hz; df/dVBN %.3g GHz/V, df/dVBP %.3g GHz/V; %d stage devices, %d runs in %.0f s" \
-        [isf::dbc $white] [expr {$flicker > 0 ? [isf::dbc $flicker] : -999}] [expr {$fm > 0 ? [isf::dbc $fm] : -999}] \
+    puts [format "Phase-noise estimate (ISF and .noise, no periodic noise analysis): V(VCTRL) %.4f V, %.2f MHz, FILT up at %.1f ns, P0 ISF c0 %.3f and gamma_rms %.3f for q_max %.1f fC (%.1f fF, %.3f V swing), linearity within %.1f%% of the peak" \
+        $control [expr {$f / 1e6}] [expr {[dict get $orbit filter] * 1e9}] [dict get $series c0] [isf::rms $gamma] \
+        [expr {$qmax * 1e15}] [expr {$capacitance * 1e15}] $swing [expr {100 * $linearity}]]
+    puts [format "At 1 MHz: ring white %s, ring flicker %s, bias lines white %s and flicker %s dBc/Hz; df/dVBNR %.3g GHz/V, df/dVBPR %.3g GHz/V; %d stage devices, %d runs in %.0f s" \
+        [level $white] [level $flicker] [level $bias_white] [level $bias_flicker] \
         [expr {[dict get $orbit gain_vbn] / 1e9}] [expr {[dict get $orbit gain_vbp] / 1e9}] \
         [tcl::mathop::+ {*}[lmap device $stage {dict get $device count}]] $run_count [expr {([clock milliseconds] - $started) / 1000.0}]]
     puts [format "pn_1mhz_dbc = %.2f" [isf::dbc $total]]
-    if {$corner eq ""} {
-        puts "The 1/f^3 corner lies below the lowest offset ($first Hz), which is printed."
-        set corner $first
-    } elseif {$corner == [lindex $table end 0]} {
-        puts "The 1/f^3 corner lies above the highest offset ([lindex $table end 0] Hz), which is printed."
-    }
-    puts [format "corner_1f3_khz = %.1f" [expr {$corner / 1e3}]]
+    puts [join [corner_lines $table] \n]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -47,13 +47,13 @@ proc ring_raw {path frequency amplitude} {
 
 # Netlist reading
 test statements-subckt {xschem's commented .subckt comes back, continuations join} {
-    set lines [extract::statements [file join $cases isf_cells.spice]]
+    set lines [netlist::statements [file join $cases isf_cells.spice]]
     list [lindex $lines 0] [string match {xmdummy *nf=2 mult=1 m=1} [lindex $lines 5]]
 } {{.subckt chrys_ring p0 p1 p2 p3 n0 n1 n2 n3 vbn vbp vbd vdd vss} 1}
 test element-spaces {spaces around = and a trailing comment} {
-    set library [extract::subcircuits [file join $cases isf_cells.spice]]
+    set library [netlist::load [list [file join $cases isf_cells.spice]]]
     set body [lindex [dict get $library chrys_delay] 1]
-    list [lrange [extract::element [lindex $body 4]] 0 2] [lindex [extract::element [lindex $body end]] 1]
+    list [lrange [netlist::element [lindex $body 4]] 0 2] [lindex [netlist::element [lindex $body end]] 1]
 } {{xmln {outn vbp vdd vdd} sky130_fd_pr__pfet_01v8} {outp vss}}
 test flatten-ring {ngspice names of the ring devices in copy a} {
     design isf_top.spice
@@ -70,7 +70,7 @@ test flatten-crossover {stage 0 takes its inputs from stage 3 crossed} {
 test node-names {ring ports as bench nets} {
     design isf_top.spice
     list [extract::node b p0] [extract::node b vdd] [extract::node b vss] [extract::node b vbn]
-} {b_p0 vdd 0 b_vbn}
+} {b_p0 vdd 0 b_vbnr}
 test two-rings {a second ring instance is refused} -body {
     design isf_top_two_rings.spice
 } -returnCodes error -match glob -result {*chrys_ring 2 times*}
@@ -109,18 +109,44 @@ test copy-injection {the charge goes into P0 of its own copy} {
     regexp {^ib_inj 0 b_p0 pulse\(0 (\S+) } $line -> current
     expr {abs($current * 10e-12 - 1e-15) < 1e-21}
 } 1
-test copy-offset {a VBN offset reaches the ring alone} {
+test copy-offset {a VBNR offset reaches the ring alone} {
     design isf_top.spice
     set lines [extract::copy c vbn 0.01]
     list [lsearch -inline $lines vc_vbn*] [lindex [lsearch -inline $lines xc_ring*] 9] \
-        [lindex [lsearch -inline $lines xc_bias*] 4]
-} {{vc_vbn c_vbn_ring c_vbn dc 0.010000} c_vbn_ring c_vbn}
-test copy-control {the control source hangs on VDD} {
+        [lindex [lsearch -inline $lines xc_bias*] 5]
+} {{vc_vbn c_vbnr_ring c_vbnr dc 0.010000} c_vbnr_ring c_vbnr}
+test copy-control {the control source stands on VSS} {
     design isf_top.spice
-    lsearch -inline [extract::copy a drop 0.95] va_ctl*
-} {va_ctl vdd a_vcs dc 0.950000 ac 1}
-test state-copies {stored voltages of copy a start copy b} {
-    set vectors [dict create time {0 1e-9} a_p0 {0.8 1.0} xa_ring.xstage0.tail {0.2 0.4} a_enb {0 0}]
+    lsearch -inline [extract::copy a control 0.42] va_ctl*
+} {va_ctl a_vcs 0 dc 0.420000 ac 1}
+test copy-hold {a held FILT comes from VDD and the sequencer's pin is left open} {
+    design isf_top.spice
+    set held [extract::copy a control 0.42 enable high hold 1]
+    set free [extract::copy a control 0.42]
+    list [lsearch -inline $held va_filt*] [lindex [lsearch -inline $held xa_seq*] 5] \
+        [lindex [lsearch -inline $held xa_bias*] 4] [lsearch -inline $free va_filt*] \
+        [lindex [lsearch -inline $free xa_seq*] 5]
+} {{va_filt a_filt 0 dc {vdd}} a_filt_seq a_filt {} a_filt}
+test copy-nets {nets saved for a copy include FILT and the ring's inner nets} {
+    design isf_top.spice
+    set nets [extract::copy_nets a]
+    list [expr {"a_filt" in $nets}] [expr {"xa_ring.xstage0.tail" in $nets}] [expr {"a_ready" in $nets}] \
+        [expr {"vdd" in $nets || "0" in $nets}]
+} {1 1 1 0}
+test no-sequencer {a top level without the sequencer is refused} -body {
+    set ::env(SIGNOFF_NETLIST) [file join $::cases isf_cells.spice]
+    set extract::top [file join $::cases isf_top_no_sequencer.spice]
+    set extract::work $::scratch
+    extract::load_design
+} -returnCodes error -match glob -result {*exactly one chrys_seq that drives FILT*}
+test old-ports {the top level without READY is refused} -body {
+    set ::env(SIGNOFF_NETLIST) [file join $::cases isf_cells.spice]
+    set extract::top [file join $::cases off_cells.spice]
+    set extract::work $::scratch
+    extract::load_design
+} -returnCodes error -match glob -result {*expected VDD VSS EN IREF VCTRL CLK READY}
+test state-copies {stored voltages of copy a start copy b, FILT left to its source} {
+    set vectors [dict create time {0 1e-9} a_p0 {0.8 1.0} xa_ring.xstage0.tail {0.2 0.4} a_enb {0 0} a_filt {1.8 1.8}]
     extract::state $vectors 0.5e-9 {a b}
 } {{.ic v(a_p0)=0.900000} {.ic v(b_p0)=0.900000} {.ic v(xa_ring.xstage0.tail)=0.300000} {.ic v(xb_ring.xstage0.tail)=0.300000}}
 
@@ -169,6 +195,121 @@ test noise-garbled {a noise file with a damaged number} -body {
     close $channel
     extract::noise_file $path
 } -returnCodes error -match glob -result {*holds*}
+
+# FILT and the orbit
+proc orbit_raw {path rise {stop 140e-9}} {
+    set times {}
+    set p2 {}
+    set n2 {}
+    set filt {}
+    set change [expr {$rise + 2e-9}]
+    for {set k 0} {$k <= round($stop / 10e-12)} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set phase [expr {$t < $change ? 2 * $::pi * 390e6 * $t : 2 * $::pi * (390e6 * $change + 400e6 * ($t - $change))}]
+        lappend times $t
+        lappend p2 [expr {0.9 + 0.4 * sin($phase)}]
+        lappend n2 [expr {0.9 - 0.4 * sin($phase)}]
+        lappend filt [expr {$t < $rise ? 0.0 : min(1.8, 1.8 * ($t - $rise) / 0.2e-9)}]
+    }
+    write_raw $path {time v(a_p2) v(a_n2) v(a_filt)} [list $times $p2 $n2 $filt]
+}
+set ::env(SIGNOFF_VDD) 1.8
+
+test filter-rise {FILT is found where it crosses half the supply} {
+    design isf_top.spice
+    set path [file join $scratch orbit.raw]
+    orbit_raw $path 50e-9
+    expr {abs([extract::filter_rise [extract::rawfile $path] a] - 50.1e-9) < 1e-12}
+} 1
+test filter-never {a run in which FILT never rises is refused} -body {
+    design isf_top.spice
+    set path [file join $scratch orbit.raw]
+    orbit_raw $path 200e-9
+    extract::filter_rise [extract::rawfile $path] a
+} -returnCodes error -match glob -result {FILT of copy a never rises in the 140.0 ns run*}
+test filter-missing {a run without FILT is refused} -body {
+    design isf_top.spice
+    set path [file join $scratch ring.raw]
+    ring_raw $path 400e6 0.4
+    extract::filter_rise [extract::rawfile $path] a
+} -returnCodes error -match glob -result {the run holds no FILT of copy a}
+test filter-frequency {the frequency comes from the periods after FILT, 400 MHz and not 390} {
+    design isf_top.spice
+    set path [file join $scratch orbit.raw]
+    orbit_raw $path 50e-9
+    set vectors [extract::rawfile $path]
+    set after [expr {[extract::filter_rise $vectors a] + 4 * 2.5e-9}]
+    expr {abs([extract::frequency $vectors a 1 $after] / 400e6 - 1.0) < 1e-4}
+} 1
+test filter-late {a run that ends too soon after FILT is refused} -body {
+    design isf_top.spice
+    set path [file join $scratch orbit.raw]
+    orbit_raw $path 95e-9
+    set vectors [extract::rawfile $path]
+    extract::frequency $vectors a 1 [expr {[extract::filter_rise $vectors a] + 4 * 2.5e-9}]
+} -returnCodes error -match glob -result {copy a makes 14 crossings after 105.1 ns, 21 needed}
+
+# Frequency noise of the bias lines and the corner
+proc ring_terms {name} {
+    set channel [open [file join $::cases $name] r]
+    set rows {}
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    close $channel
+    return $rows
+}
+proc estimate {fm} {
+    lassign [extract::generators [file join $::cases $fm]] white flicker
+    extract::table [ring_terms pn_ring.txt] $white $flicker
+}
+proc relative {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) <= $tolerance}
+}
+
+test generators-split {white and flicker parts of the frequency noise} {
+    lassign [extract::generators [file join $cases pn_fm_noise.txt]] white flicker
+    list [relative [extract::value_at $white 1e6] 200.0 1e-6] [relative [extract::value_at $flicker 1e6] 80.0 1e-6] \
+        [relative [extract::value_at $flicker 1e4] 8000.0 1e-6] [relative [extract::value_at $white 1e9] 200.0 1e-6]
+} {1 1 1 1}
+test generators-garbled {a damaged number} -body {
+    extract::generators [file join $cases pn_fm_garbled.txt]
+} -returnCodes error -match glob -result {*holds "1.0000o000e-03"}
+test generators-short {a row shorter than the names} -body {
+    extract::generators [file join $cases pn_fm_short_row.txt]
+} -returnCodes error -match glob -result {*a row of 12 values under 13 names}
+test generators-total {a run without its generators} -body {
+    extract::generators [file join $cases pn_fm_total_only.txt]
+} -returnCodes error -match glob -result {*holds no flicker generator}
+test generators-missing {no output} -body {
+    extract::generators [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {simulation wrote no*}
+
+test table-1mhz {terms at 1 MHz: ring 100/f^2 and 1e7/f^3, bias lines 200 and 8e7/f Hz^2/Hz} {
+    set row [lsearch -inline -exact -real -index 0 [estimate pn_fm_noise.txt] 1e6]
+    lmap value [lrange $row 1 end] expected {1e-10 1e-11 1e-10 4e-11} {relative $value $expected 1e-6}
+} {1 1 1 1}
+test corner-known {(1e7 + 8e7 / 2) / (100 + 200 / 2) gives 250 kHz} {
+    relative [extract::corner [estimate pn_fm_noise.txt]] 250e3 1e-3
+} 1
+test corner-ring-alone {the ring's own corner, 100 kHz, is not the answer} {
+    set table [estimate pn_fm_noise.txt]
+    set ring [isf::crossover [lmap row $table {lindex $row 0}] [lmap row $table {lindex $row 1}] [lmap row $table {lindex $row 2}]]
+    list [relative $ring 100e3 1e-3] [relative [extract::corner $table] 100e3 0.5]
+} {1 0}
+test corner-bias-flicker {flicker of the bias lines moves the corner to 2.55 MHz, printed as missed} {
+    set lines [extract::corner_lines [estimate pn_fm_flicker.txt]]
+    list [lsearch -inline $lines corner_1f3_khz*] [lsearch -inline $lines {The 1/f^3 part*}]
+} {{corner_1f3_khz = 2550.0} {The 1/f^3 part at 1 MHz is 2% ring flicker and 98% bias-line flicker.}}
+test corner-above {a corner above the highest offset prints that offset} {
+    set lines [extract::corner_lines {{1e6 1e-10 1e-9 0 0} {1e7 1e-12 1e-11 0 0}}]
+    list [llength [lsearch -all $lines {*above the highest offset*}]] [lindex $lines end]
+} {1 {corner_1f3_khz = 10000.0}}
+test corner-below {a corner below the lowest offset prints that offset} {
+    set lines [extract::corner_lines {{1e4 1e-6 1e-7 0 0} {1e5 1e-8 1e-10 0 0}}]
+    list [llength [lsearch -all $lines {*below the lowest offset*}]] [lindex $lines end]
+} {1 {corner_1f3_khz = 10.0}}
 
 # Command exit status
 test command-environment {without signoff's variables the command fails} {

@@ -4,54 +4,67 @@ K {}
 V {}
 S {}
 E {}
-T {Written by scripts/schematics.tcl. Edit the script, not this file.} -400 -80 0 0 0.3 0.3 {}
-C {ipin.sym} -400 40 0 0 {name=p1 lab=INP}
-C {ipin.sym} -400 80 0 0 {name=p2 lab=INN}
-C {opin.sym} -400 120 0 0 {name=p3 lab=OUTP}
-C {opin.sym} -400 160 0 0 {name=p4 lab=OUTN}
-C {ipin.sym} -400 200 0 0 {name=p5 lab=VBN}
-C {ipin.sym} -400 240 0 0 {name=p6 lab=VBP}
-C {iopin.sym} -400 280 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 320 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MINP W=10 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTN}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input pair, wide for a low Vgs at the crossing} 60 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MINN W=10 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=OUTP}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=INN}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=TAIL}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {input pair, wide for a low Vgs at the crossing} 460 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MTAIL W=96 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=TAIL}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VBN}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {Vds,sat under 0.15 V at the fast-end current} 860 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MDIODEN W=4 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=OUTN}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=OUTN}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
-T {symmetric load, short LVT for the flattest corner spread} 1260 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MBIASN W=4 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=VBP}
-C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=OUTN}
-C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDD}
-T {equal to the diode load} 1660 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MDIODEP W=4 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=OUTP}
-C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=OUTP}
-C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VDD}
-T {symmetric load, short LVT for the flattest corner spread} 2060 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=MBIASP W=4 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} -20 240 0 0 {name=l26 lab=VBP}
-C {lab_pin.sym} 20 270 0 1 {name=l27 lab=OUTP}
-C {lab_pin.sym} 20 240 0 1 {name=l28 lab=VDD}
-T {equal to the diode load} 60 280 0 0 0.15 0.15 {}
+N 40 -260 620 -260 {lab=VDD}
+N 100 -260 100 -230 {lab=VDD}
+N 100 -230 100 -200 {lab=VDD}
+N 260 -260 260 -230 {lab=VDD}
+N 260 -230 260 -200 {lab=VDD}
+N 420 -260 420 -230 {lab=VDD}
+N 420 -230 420 -200 {lab=VDD}
+N 580 -260 580 -230 {lab=VDD}
+N 580 -230 580 -200 {lab=VDD}
+N 100 -170 100 -130 {lab=OUTN}
+N 260 -170 260 -130 {lab=OUTN}
+N 60 -200 60 -130 {lab=OUTN}
+N 60 -130 260 -130 {lab=OUTN}
+N 180 -130 180 -30 {lab=OUTN}
+N 420 -170 420 -130 {lab=OUTP}
+N 580 -170 580 -130 {lab=OUTP}
+N 620 -200 620 -130 {lab=OUTP}
+N 420 -130 620 -130 {lab=OUTP}
+N 500 -130 500 -30 {lab=OUTP}
+N 620 -130 700 -130 {lab=OUTP}
+N 40 0 140 0 {lab=INP}
+N 540 0 580 0 {lab=INN}
+N 180 30 180 60 {lab=TAIL}
+N 500 30 500 60 {lab=TAIL}
+N 180 60 500 60 {lab=TAIL}
+N 340 60 340 110 {lab=TAIL}
+N 40 140 300 140 {lab=VBN}
+N 340 140 340 170 {lab=VSS}
+N 340 170 340 220 {lab=VSS}
+N 40 220 620 220 {lab=VSS}
+C {iopin.sym} 40 -260 0 1 {name=p7 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -200 0 0 {name=MDIODEN W=40 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 0 {name=MBIASN W=40 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -200 0 0 {name=l1 lab=VBP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -200 0 1 {name=MBIASP W=40 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 -200 0 1 {name=l2 lab=VBP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 1 {name=MDIODEP W=40 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {symmetric loads, LVT 40/0.5, all four equal:
+width holds D_int to 0.94 V at the fast end at ss,
+1.62 V, -40 C (343 uA a device). The 0.5 um channel
+keeps the slow-end swing larger at ff and 85 C, so
+one gain covers the band at both corners (a 12%
+window, against 1 to 3% at L = 0.35)} 640 -330 0 0 0.2 0.2 {}
+C {opin.sym} 700 -130 0 0 {name=p3 lab=OUTP}
+C {opin.sym} 700 -90 0 0 {name=p4 lab=OUTN}
+C {lab_pin.sym} 60 -130 0 0 {name=l6 lab=OUTN}
+C {ipin.sym} 40 0 0 0 {name=p1 lab=INP}
+C {ipin.sym} 40 40 0 0 {name=p2 lab=INN}
+C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MINP W=36 L=0.5 nf=9 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 0 0 1 {name=l3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 1 {name=MINN W=36 L=0.5 nf=9 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 0 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 580 0 0 1 {name=l5 lab=INN}
+C {lab_pin.sym} 500 60 0 1 {name=l7 lab=TAIL}
+T {input pair 36/0.5: its gates are most of the
+node load, sized for 400 MHz at 1.25 mA in the ring
+at tt. The long channel lets the pair steer less
+fully at the small swing of the slow end at ff} 640 -30 0 0 0.2 0.2 {}
+C {ipin.sym} 40 140 0 0 {name=p5 lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=MTAIL W=96 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 96/0.5: lowest Vds 0.15 V at the
+crossing at ss, -40 C, fast end (Vds,sat 0.12 V)} 440 170 0 0 0.2 0.2 {}
+C {ipin.sym} 40 180 0 0 {name=p6 lab=VBP}
+C {iopin.sym} 40 220 0 1 {name=p8 lab=VSS}

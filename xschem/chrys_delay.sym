@@ -7,7 +7,6 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {Written by scripts/schematics.tcl. Edit the script, not this file.} -60 -100 0 0 0.15 0.15 {hide=instance}
 L 4 -60 -60 60 -60 {}
 L 4 60 -60 60 60 {}
 L 4 60 60 -60 60 {}

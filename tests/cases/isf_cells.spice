@@ -21,8 +21,14 @@ XMLP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 mult=1 m=1
 CWIRE OUTP VSS 5f ; wire estimate
 .ends
 
-.subckt chrys_bias VCTRL IOTA EN VBN VBP VDD VSS
-R1 VCTRL VBP 100k
+.subckt chrys_bias VCTRL IOTA EN FILT VBNR VBPR REP REPO VR VRO VDD VSS
+R1 VCTRL VBN 100k
+R2 VBN VBNR 5meg
+R3 VBP VBPR 5meg
+.ends
+
+.subckt chrys_seq ICLK ENL EN GATE FILT READY VDD VSS
+R1 ICLK FILT 1k
 .ends
 
 .subckt chrys_mirror IREF EN IOTA ID2S VDD VSS

@@ -1,0 +1,5 @@
+* a continuation with no line before it
++ L=0.15 W=1
+.subckt inv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
+.ends

@@ -1,24 +1,33 @@
 # CHRYS
 
 CHRYS is a gated clock source for one accelerator tile of a SKY130 processor. A four-stage differential ring
-with symmetric loads and replica bias runs at 300 to 500 MHz, set by a control voltage from the bench. With EN
-low it draws leakage only, and after EN rises its period is within 1% of the settled value in less than 40 ns,
-so a tile can stop its clock whenever it idles.
+with symmetric loads and replica bias runs at 300 to 500 MHz, set by a control voltage from the bench. The
+control sets a current through a kit resistor, and the replica loop makes each stage swing whatever that current
+needs, so the frequency at a given control moves far less over the corners than the published cell's. The bias
+lines reach the ring through a filter that is bypassed while the loop settles after EN and engaged after 16
+cycles. With EN low CHRYS draws leakage only, and after EN rises its period is within 1% of the settled value in
+less than 40 ns, so a tile can stop its clock whenever it idles.
 
 ```
- IREF --> mirror --IOTA--> bias (VCTRL filter, 5T OTA, 2 replicas) --VBN,VBP--> ring (4 stages) --P3,N3--> D2S + restore --DCLK--> driver --> CLK (100 fF)
- EN ----> D2S clock-gating latch --ENL--> mirror, bias                                     ID2S --^
- VCTRL (VDD - D) --> bias
+          +--------+ IOTA  +---------------------------------+ VBNR,VBPR +--------+ P3,N3 +------------+ DCLK +--------+
+ IREF --->| mirror |------>| bias: V-to-I (A2, R_C) -> VCI   |---------->| ring,  |------>| D2S, duty  |----->| driver |--> CLK
+          |        | ID2S  | OTA + 2 replicas -> VBN, VBP    |           | 4      |       | restore,   |      +--------+  (100 fF)
+          +--------+--+    | gear-shift filter -> VBNR, VBPR |           | stages |       | clock gate |
+                      |    +---------------------------------+           +--------+       +------------+
+ VCTRL (0.10 to 0.65 V) -------^                 ^ FILT                                     ICLK |  ^ GATE
+ EN -------------> clock-gating latch -> ENL --> mirror, bias                                    v  |
+                                                 +------------ sequencer (chrys_seq) <-----------+--+--> READY
 ```
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| EN | input | high runs the clock, low powers down; held low while VDD ramps |
+| EN | input | CMOS, high runs the clock, low powers down |
 | IREF | input | 20 uA into the pin from the bench reference, which stays on when EN is low |
-| VCTRL | input | control voltage, given as its drop D = VDD - V(VCTRL) |
-| CLK | output | rail-to-rail clock into 100 fF, low when EN is low |
+| VCTRL | input | control voltage referred to VSS, 0.10 to 0.65 V at every corner and supply; draws no DC current |
+| CLK | output | rail-to-rail clock into 100 fF, low when EN is low, whole pulses only |
+| READY | output | high once the filter is engaged and the period has settled, cleared by EN low |
 
 ## Results
 
@@ -57,8 +66,9 @@ Rows of our own hold the span ends and the stopping edge to the same limits:
 The control span is D = 0.90 to 1.22 V at every corner and supply (D = VDD - V(VCTRL)). The frequency at a fixed D
 spreads too far over the corners for one span to cover 300 to 500 MHz everywhere, so the two frequency rows are
 open, and doc/failures.rst gives the runs. The phase noise is an estimate from the ISF and .noise, because ngspice
-has no periodic noise analysis. A low-threshold device counts as blocking when more than half the supply stands
-between its drain and source with EN low.
+has no periodic noise analysis. A low-threshold or native device counts as blocking when more than 0.1 V stands
+between its drain and source with EN low. The locked row says half the supply, and we hold the design to the
+stricter rule because a low-threshold pass device with about 0.2 V across it leaks into its resistor.
 
 ## Commands
 
