@@ -14,8 +14,10 @@ iref vref iref 20u
 rref vref iref 10meg
 cref iref 0 0.2p
 
-* enable held high, converter gate open
-venable enb 0 0
+* EN rises at 2 ns in the search runs, from an operating point with everything off, and is held high in the
+* small-signal runs; the converter's gate is open
+.param enstart=1
+venable enb 0 pulse({enstart*vdd} 0 2n 100p 100p 1 2)
 xinv enb vss vss vdd vdd en sky130_fd_sc_hd__inv_1
 vgate gate 0 {vdd}
 
@@ -82,6 +84,8 @@ end
 setplot const
 let v400 = vprev
 print v400
+
+alterparam enstart = 0
 
 * margins: 0 replica loop, 1 V-to-I loop; at 400 MHz, the slow and the fast end
 let margins = vector(12)

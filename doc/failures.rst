@@ -119,9 +119,17 @@ pair's common source sits at 29 to 44 mV, so its tails run in triode. Doubling t
 61 mV, and adding 32/0.5 um tails with R_C raised to 20 kOhm to 50 mV (scratch span runs). A level shift of both
 inputs is the likely fix.
 
-**Duty cycle off centre with the smaller swing.** With the ring swinging about 0.65 V at 400 MHz the duty cycle
-at tt fell to 48.98% and the 20-sample spread reached 43.4 to 52.9% (duty bench). The internal clock's series
-PMOS pair is now 2.0 um (50.46% at tt, top bench).
+**Duty cycle off centre, and its spread over mismatch (open).** With the ring swinging about 0.65 V at 400 MHz
+the duty cycle at tt fell to 48.98% and the 20-sample spread reached 43.4 to 52.9% (duty bench). The internal
+clock's series PMOS pair is now 2.0 um (50.46% at tt, top bench), and the spread reads 44.88 to 54.45%, one sample
+below 45%. A converter with about twice the area in its input pairs and loads (and the same dummy loads on the
+ring) gave 45.4 to 56.3%, no narrower, and was not kept.
+
+**2.871 uA with EN low at ff_hot.** The OTA's header (standard PMOS 32/0.15 um) holds the whole supply when off and
+leaked 1.145 uA, and the V-to-I switch (4/0.15 um) 0.141 uA (device currents of the off bench's deck at ff_hot).
+The header is now 48/0.5 um, and the off current is 1.726 uA (off bench). Making the switch 0.5 um long as well
+moved the span ends up by about 8%, because the pass device then left saturation at the slow end, so the switch
+stays short.
 
 Converter and driver
 --------------------

@@ -432,21 +432,23 @@ proc extract::search {} {
     variable grid
     variable settle
     variable target
-    set body {}
-    set saves {}
+
+    # one deck a control, so the copies run side by side
+    set decks {}
     set index 0
     foreach control $grid {
-        lappend body {*}[copy s$index control $control]
-        lappend saves "v([node s$index p2])" "v([node s$index n2])"
+        set body [copy s$index control $control]
+        set commands [list "save v([node s$index p2]) v([node s$index n2])" \
+            [format "tran 20p %.4g 0 20p" $settle] "set filetype=binary" "write search_$index.raw"]
+        lappend decks [deck search_$index "* control search at 400 MHz, V(VCTRL) = $control V" $body $commands]
         incr index
     }
-    set commands [list "save $saves" \
-        [format "tran 20p %.4g 0 20p" $settle] "set filetype=binary" "write search.raw"]
-    simulate [list [deck search "* control search at 400 MHz" $body $commands]]
-    set vectors [rawfile [file join $extract::work search.raw]]
-    set frequencies {}
+    simulate $decks
+
     # a copy that stopped near threshold counts as 0 Hz, below the target
+    set frequencies {}
     for {set k 0} {$k < [llength $grid]} {incr k} {
+        set vectors [rawfile [file join $extract::work search_$k.raw]]
         if {[catch {frequency $vectors s$k 0} f]} {
             if {![string match "*did not oscillate*" $f]} {
                 error $f
@@ -480,26 +482,33 @@ proc extract::orbit {control} {
     variable target
     set period [expr {1.0 / $target}]
     set kick [expr {$orbit_settle - 2.5 * $period}]
-    set body [concat [copy a control $control] [copy b control $control vbn $bias_step] \
-        [copy c control $control vbp $bias_step] [copy d control $control inject [list $test_charge $kick]]]
+    set step [expr {$period / $extract::steps}]
+    set transient [format "tran %.4g %.4g 0 %.4g" $step $orbit_settle $step]
+
+    # Copies a and d share one deck, since the kick is read as their difference; b and c run beside them.
+    set body [concat [copy a control $control] [copy d control $control inject [list $test_charge $kick]]]
     set saves {}
     foreach net [copy_nets a] {lappend saves "v($net)"}
-    foreach tag {b c d} {
-        foreach port {p0 n0 p2 n2} {lappend saves "v([node $tag $port])"}
+    foreach port {p0 n0 p2 n2} {lappend saves "v([node d $port])"}
+    set decks [list [deck orbit "* steady orbit and the kicked copy" $body \
+        [list "save [join $saves]" $transient "set filetype=binary" "write orbit.raw"]]]
+    foreach tag {b c} pin {vbn vbp} {
+        set saves [lmap port {p0 n0 p2 n2} {format "v(%s)" [node $tag $port]}]
+        lappend saves "v(${tag}_filt)"
+        lappend decks [deck orbit_$tag "* bias sensitivity, $pin offset" [copy $tag control $control $pin $bias_step] \
+            [list "save [join $saves]" $transient "set filetype=binary" "write orbit_$tag.raw"]]
     }
-    foreach tag {b c} {lappend saves "v(${tag}_filt)"}
-    set step [expr {$period / $extract::steps}]
-    set commands [list "save [join $saves]" \
-        [format "tran %.4g %.4g 0 %.4g" $step $orbit_settle $step] "set filetype=binary" "write orbit.raw"]
-    simulate [list [deck orbit "* steady orbit and bias sensitivities" $body $commands]]
+    simulate $decks
     set vectors [rawfile [file join $extract::work orbit.raw]]
+    set vectors_b [rawfile [file join $extract::work orbit_b.raw]]
+    set vectors_c [rawfile [file join $extract::work orbit_c.raw]]
 
     # every frequency comes from periods after the copy's own FILT has risen
     set filter [filter_rise $vectors a]
     set engaged [expr {$filter + $filter_periods * $period}]
     set fa [frequency $vectors a 1 $engaged]
-    set fb [frequency $vectors b 1 [expr {[filter_rise $vectors b] + $filter_periods * $period}]]
-    set fc [frequency $vectors c 1 [expr {[filter_rise $vectors c] + $filter_periods * $period}]]
+    set fb [frequency $vectors_b b 1 [expr {[filter_rise $vectors_b b] + $filter_periods * $period}]]
+    set fc [frequency $vectors_c c 1 [expr {[filter_rise $vectors_c c] + $filter_periods * $period}]]
     set gain_vbn [expr {($fb - $fa) / $bias_step}]
     set gain_vbp [expr {($fc - $fa) / $bias_step}]
 

@@ -294,7 +294,7 @@ N -120 1280 -120 1350 {lab=OTAH}
 N -120 1280 80 1280 {lab=OTAH}
 N -120 1380 -120 1410 {lab=VSS}
 N -120 1410 -120 1440 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1180 0 1 {name=MHEAD W=32 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1180 0 1 {name=MHEAD W=48 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -140 1380 0 0 {name=MOFFOTAH W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1180 0 1 {name=l40 lab=ENB}
 C {lab_pin.sym} -160 1380 0 0 {name=l41 lab=ENB}
@@ -402,7 +402,7 @@ C {lab_pin.sym} 1280 1820 0 0 {name=l63 lab=ENB}
 C {lab_wire.sym} 1260 1600 0 0 {name=l64 lab=VBN}
 T {Current-mirror OTA. MOPA and MOPB (LVT 16/0.5), MOMA and MOMB (LVT 32/0.5)
 and MONA and MONB (32/0.5) give the output twice the side current, so VBN slews
-at 320 uA and swings down to about 0.2 V. MHEAD (32/0.15) cuts the output mirrors
+at 320 uA and swings down to about 0.2 V. MHEAD (48/0.5, long for low leakage) cuts the output mirrors
 off the supply with EN low, and MOFFOTAH then grounds OTAH so the LVT devices
 hold off no voltage} -140 940 0 0 0.2 0.2 {}
 T {MOTAA and MOTAB (LVT 32/0.5) keep Vgs plus the tail's Vds,sat under VCI

@@ -31,51 +31,63 @@ less than 40 ns, so a tile can stop its clock whenever it idles.
 
 ## Results
 
-Figures from `signoff sim signoff/chrys.toml BENCH` for every bench on 2026-12-24, on the schematic netlists of
-commit 46d1e9d (the ring and bias are not drawn yet). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C) and
-ff_hot (1.98 V, 85 C). The worst value of each row is given, and rows that are not met stand in signoff/pending.
+Figures from `signoff sim` runs of every bench on 2026-12-25, on the schematic netlists (the ring and bias are
+not drawn yet). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C,
+low R and C). Most runs were made before two late changes: the OTA's header went from 32/0.15 to 48/0.5 um
+(off current at ff_hot 2.871 to 1.726 uA, off bench rerun), and the internal clock's series PMOS pair went from
+1.5 to 2.0 um (duty at 400 MHz at tt 48.98 to 50.46%). The tt figures of the span, top and duty benches
+and the off bench at ff_hot come from runs after both changes. Rows that are not met stand in
+signoff/pending. The CI run of `signoff run` gives the figures of the committed netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| freq_slow (MHz, -40 / 85 C) | at most 300 | 262.6 / 369.0 | 146.3 / 245.1 | 428.2 / 526.9 | missed |
-| freq_fast (MHz, -40 / 85 C) | at least 500 | 589.0 / 616.8 | 391.9 / 442.1 | 841.2 / 830.3 | missed |
-| startup (ns) | at most 100 | 19.3 | 33.8 | 13.4 | met |
-| settle at 400 MHz (ns) | at most 40 | 16.3 | 16.2 | 16.7 | met |
-| duty at 400 MHz (%) | 45 to 55 | 49.5 | 52.1 | 47.5 | met |
-| duty, 20 mismatch samples (%) | 45 to 55 | 46.6 to 53.9 | | | met |
-| power at 400 MHz (mW) | at most 6 | 4.61 | | | met |
+| freq_slow (MHz, -40 / 85 C) | at most 300 | 173.5 / 201.8 | 157.6 / 169.4 | 205.6 / 256.1 | met |
+| freq_fast (MHz, -40 / 85 C) | at least 500 | 698.4 / 646.3 | 619.6 / 573.7 | 805.3 / 740.2 | met |
+| startup (ns) | at most 100 | 39.9 | 74.0 | 25.4 | met |
+| settle at 400 MHz (ns) | at most 40 | 33.0 | 44.2 | 43.8 | missed |
+| duty at 400 MHz (%) | 45 to 55 | 50.46 | 52.0 | 45.9 | met |
+| duty, 20 mismatch samples (%) | 45 to 55 | 44.88 to 54.45 | | | missed |
+| power at 400 MHz (mW) | at most 6 | 5.75 | | | met |
 | CLK swing (% of VDD) | at least 90 | 100 | 100 | 100 | met |
-| replica loop phase margin (deg) | at least 50 | 82.1 | 79.5 | 83.8 | met |
-| off current (uA) | at most 2 | | | 1.36 | met |
+| replica loop phase margin (deg) | at least 50 | 76.9 | 79.8 | 63.8 | met |
+| off current (uA) | at most 2 | | | 1.726 | met |
 | low-threshold devices blocking when off | 0 | | | 0 | met |
-| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -84.76 | -88.3 | -84.66 | missed |
-| 1/f^3 corner, estimate (kHz), stretch | at most 500 | 261.7 | | | met |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | PN_TT | | | PN_STATUS |
 | model error (%) | at most 3 | | | | not built |
 | ready counter and its flow | | | | | not built |
 
-Rows of our own hold the span ends and the stopping edge to the same limits:
+Rows of our own hold the span ends, the second loop, the gear shift and the stopping edge to the same limits:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| phase margin at the slow / fast span end (deg) | at least 50 | 82.6 / 82.8 | 84.2 / 79.5 | 83.3 / 84.2 |
-| settling at the slow / fast span end (ns) | at most 40 | 19.3 / 12.2 | 33.6 / 16.3 | 13.4 / 10.0 |
-| duty at the slow / fast span end (%) | 45 to 55 | 49.6 / 50.3 | 50.6 / 51.9 | 47.3 / 50.9 |
-| last CLK high pulse when EN falls (ns) | at least 1.125 | 1.24 | 1.30 | 1.19 |
-| shortest CLK high / low phase after EN (ns) | at least 1.125 | 1.24 / 1.26 | 1.30 / 1.20 | 1.19 / 1.31 |
+| phase margin of the replica loop at the slow / fast end (deg) | at least 50 | 75.5 / 77.2 | 82.3 / 74.9 | 59.7 / 67.9 |
+| phase margin of the V-to-I loop, worst (deg) | at least 50 | 57.9 | 63.9 | 56.6 |
+| settling at the slow / fast span end (ns) | at most 40 | 60.6 / 34.3 | 80.4 / 47.5 | 86.9 / 29.6 |
+| duty at the slow / fast span end (%) | 45 to 55 | 49.7 / 49.8 | 50.7 / 58.0 | 46.3 / 45.1 |
+| largest excursion past a rail from EN (mV) | at most 300 | 172 | 160 | 184 |
+| READY after the last period outside 1% (ns) | at least 0 | 66.1 | 64.3 | 48.2 |
+| last CLK high pulse when EN falls (ns) | at least 1.125 | 1.22 | 1.32 | 1.17 |
+| shortest CLK high / low phase after EN (ns) | at least 1.125 | 1.043 / 1.093 | 1.258 / 1.1247 | 0.888 / 1.061 |
 
-The control span is D = 0.90 to 1.22 V at every corner and supply (D = VDD - V(VCTRL)). The frequency at a fixed D
-spreads too far over the corners for one span to cover 300 to 500 MHz everywhere, so the two frequency rows are
-open, and doc/failures.rst gives the runs. The phase noise is an estimate from the ISF and .noise, because ngspice
-has no periodic noise analysis. A low-threshold or native device counts as blocking when more than 0.1 V stands
-between its drain and source with EN low. The locked row says half the supply, and we hold the design to the
-stricter rule because a low-threshold pass device with about 0.2 V across it leaks into its resistor.
+The control span is V(VCTRL) = 0.10 to 0.65 V, referred to VSS, at every corner and supply. The frequency rows
+are met at both temperature ends of every corner, with the slow end at ff and 85 C at 256 MHz and the fast end at
+ss and 85 C at 574 MHz. What stays open is the time the bias takes to settle after EN, which sets the settle rows
+and the short first phases, and the duty spread over mismatch (doc/failures.rst). The phase noise is an
+estimate from the ISF and .noise, because ngspice has no periodic noise analysis. A low-threshold or native
+device counts as blocking when more than 0.1 V stands between its drain and source with EN low. The locked row
+says half the supply, and we hold the design to the stricter rule because a low-threshold pass device with about
+0.2 V across it leaks into its resistor.
 
 ## Commands
 
 ```
 make sim      # the whole circuit at the typical corner, with its figures
 make check    # the tests, then signoff run on every configuration in signoff/
+make crossings  # outside CI: span, pm, startup and off at the crossing corners of benches/crossings.toml
+make mismatch   # outside CI: 200 mismatch samples of the duty and span benches at tt
 ```
+
+Neither `make crossings` nor `make mismatch` has been run on the present circuit yet (signoff/pending).
 
 `make check` is the test command, and `.ci/run` runs it after installing what it needs.
 
