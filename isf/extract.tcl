@@ -21,7 +21,7 @@ namespace eval extract {
     variable lead_periods 0.125
     variable recovery_periods 3
     variable measure_periods 4
-    variable jobs 2
+    variable jobs 3
     # time steps a period, at least
     variable steps 120
     variable run_count 0

@@ -52,7 +52,8 @@ signoff/pending. The CI run of `signoff run` gives the figures of the committed 
 | replica loop phase margin (deg) | at least 50 | 76.9 | 79.8 | 63.8 | met |
 | off current (uA) | at most 2 | | | 1.726 | met |
 | low-threshold devices blocking when off | 0 | | | 0 | met |
-| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | PN_TT | | | PN_STATUS |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -93.78 | PN_SS | PN_FF | PN_STATUS |
+| 1/f^3 corner, estimate (kHz), stretch | at most 500 | 13.4 | | | met |
 | model error (%) | at most 3 | | | | not built |
 | ready counter and its flow | | | | | not built |
 
