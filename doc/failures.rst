@@ -164,7 +164,9 @@ ring's own devices give -98.6 dBc/Hz (white) and -103.6 (flicker), but noise on 
 VBN carries 15.5 nV/rtHz and VBP 94 nV/rtHz at 1 MHz, against gains of 2.8 and -0.3 GHz/V. A .noise run of the
 whole circuit at tt with the frequency gains as output puts 70% of that noise on the replica tails' flicker and
 25% on the OTA's NMOS mirror. The tails are 0.5 um long so that VBN, at about 2 pF, slews within the settling
-budget. This is the first design run against the phase-noise row, and the row stays open.
+budget. This is the first design run against the phase-noise row, and the row stayed open. With the gear-shift filter of
+the second revision the estimate at tt is -93.78 dBc/Hz (pn bench), and the bias lines' white part (-95.2) is now
+the largest term.
 
 Benches
 -------

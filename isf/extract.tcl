@@ -9,8 +9,8 @@ namespace eval extract {
     # wherever that lies.
     variable grid {0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75}
     variable settle 50e-9
-    # FILT rises 40 to 60 ns after EN, and the orbit needs 25 periods after it
-    variable orbit_settle 140e-9
+    # FILT rises 40 to 90 ns after EN, and the orbit needs 25 periods after it
+    variable orbit_settle 160e-9
     variable filter_periods 4
     variable charge_fraction 0.01
     variable test_charge 1e-15
@@ -903,10 +903,19 @@ proc extract::main {argv} {
 
     # control for 400 MHz
     lassign [search] control slope frequencies
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
+    # secant steps from the grid's slope, each orbit giving the next slope
+    set previous ""
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
         set orbit [orbit $control]
         set f [dict get $orbit frequency]
         if {abs($f - $target) < 2e-3 * $target} break
+        if {$previous ne ""} {
+            lassign $previous v0 f0
+            if {$f != $f0 && $control != $v0} {
+                set slope [expr {($f - $f0) / ($control - $v0)}]
+            }
+        }
+        set previous [list $control $f]
         set control [expr {$control + ($target - $f) / $slope}]
     }
     if {abs($f - $target) >= 2e-3 * $target} {

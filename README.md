@@ -74,7 +74,9 @@ The control span is V(VCTRL) = 0.10 to 0.65 V, referred to VSS, at every corner 
 are met at both temperature ends of every corner, with the slow end at ff and 85 C at 256 MHz and the fast end at
 ss and 85 C at 574 MHz. What stays open is the time the bias takes to settle after EN, which sets the settle rows
 and the short first phases, and the duty spread over mismatch (doc/failures.rst). The phase noise is an
-estimate from the ISF and .noise, because ngspice has no periodic noise analysis. A low-threshold or native
+estimate from the ISF and .noise, because ngspice has no periodic noise analysis. At tt its terms at 1 MHz are
+ring white -101.4, ring flicker -103.7, bias lines white -95.2 and flicker -115.9 dBc/Hz (pn bench),
+and the stretch row's -98 dBc/Hz is missed (it gates nothing). A low-threshold or native
 device counts as blocking when more than 0.1 V stands between its drain and source with EN low. The locked row
 says half the supply, and we hold the design to the stricter rule because a low-threshold pass device with about
 0.2 V across it leaks into its resistor.
