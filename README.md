@@ -52,7 +52,7 @@ signoff/pending. The CI run of `signoff run` gives the figures of the committed 
 | replica loop phase margin (deg) | at least 50 | 76.9 | 79.8 | 63.8 | met |
 | off current (uA) | at most 2 | | | 1.726 | met |
 | low-threshold devices blocking when off | 0 | | | 0 | met |
-| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -93.78 | PN_SS | PN_FF | PN_STATUS |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -93.78 | see below | see below | met at tt |
 | 1/f^3 corner, estimate (kHz), stretch | at most 500 | 13.4 | | | met |
 | model error (%) | at most 3 | | | | not built |
 | ready counter and its flow | | | | | not built |
@@ -76,7 +76,9 @@ ss and 85 C at 574 MHz. What stays open is the time the bias takes to settle aft
 and the short first phases, and the duty spread over mismatch (doc/failures.rst). The phase noise is an
 estimate from the ISF and .noise, because ngspice has no periodic noise analysis. At tt its terms at 1 MHz are
 ring white -101.4, ring flicker -103.7, bias lines white -95.2 and flicker -115.9 dBc/Hz (pn bench),
-and the stretch row's -98 dBc/Hz is missed (it gates nothing). A low-threshold or native
+and the stretch row's -98 dBc/Hz is missed (it gates nothing). At ss_cold and ff_hot the first runs of the pn bench
+stopped in its search for 400 MHz (392.4 and 387.2 MHz after three steps), which now takes secant steps; those
+corners have no figure outside the CI run yet. A low-threshold or native
 device counts as blocking when more than 0.1 V stands between its drain and source with EN low. The locked row
 says half the supply, and we hold the design to the stricter rule because a low-threshold pass device with about
 0.2 V across it leaks into its resistor.
