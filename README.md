@@ -37,7 +37,10 @@ low R and C). Most runs were made before two late changes: the OTA's header went
 (off current at ff_hot 2.871 to 1.726 uA, off bench rerun), and the internal clock's series PMOS pair went from
 1.5 to 2.0 um (duty at 400 MHz at tt 48.98 to 50.46%). The tt figures of the span, top and duty benches
 and the off bench at ff_hot come from runs after both changes. Rows that are not met stand in
-signoff/pending. The CI run of `signoff run` gives the figures of the committed netlists.
+signoff/pending. The CI run of `.ci/run` on a clean clone of commit ad1f082 took about 47 minutes and ended in
+SIGNOFF FAIL: every row above that reads met passed there too (phase noise -93.80, -94.70 and -93.76 dBc/Hz at
+tt, ss_cold and ff_hot; settle 33.0, 40.45 and 44.48 ns), the open rows failed as listed, and the pm bench timed
+out at ss_cold because its operating point did not converge, so the margin rows there gave no value.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
