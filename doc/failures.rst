@@ -131,11 +131,15 @@ The header is now 48/0.5 um, and the off current is 1.726 uA (off bench). Making
 moved the span ends up by about 8%, because the pass device then left saturation at the slow end, so the switch
 stays short.
 
-**pm bench timed out at ss_cold (open).** The small-signal runs start from an operating point with EN high and the
+**pm bench timed out at ss_cold.** The small-signal runs start from an operating point with EN high and the
 ring running. At ss_cold and the fast end, with the filter bypassed, gmin and source stepping failed and the
 transient operating point did not finish in 30 minutes (CI run of commit ad1f082), so the margin rows there gave
 no value. A scratch copy with more gmin and source steps converged at 400 MHz but hung the same way at the slow
-end. The rows stand in signoff/pending until the bench finds its operating points another way.
+end. The bench now shorts P3 to N3 through 1 mOhm for the small-signal runs only. The balanced operating point
+has P3 equal to N3 anyway, and the short removes the ring's unstable differential mode, so the transient
+operating point finishes in seconds. The pm bench then ran at ss_cold in 2 minutes (79.7, 56.1, 82.2 and
+75.3 degrees for the replica loop at 400 MHz, A2, the slow and the fast end), and at tt gave the same 76.9 degrees
+as before.
 
 Converter and driver
 --------------------
