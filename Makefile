@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim test check crossings mismatch clean
+.PHONY: all netlist sim test check crossings ramp mismatch clean
 
 all: netlist
 
@@ -44,6 +44,12 @@ build/crossings/%.log: netlist
 	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
 	signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$* > $@ 2>&1 \
 	|| echo "$$bench at $$corner" >> build/crossings/failed; tail -n 4 $@
+
+# a 100 us supply ramp with EN high, at tt; about five hours of ngspice (a 2 us ramp took 7 minutes)
+ramp: netlist
+	@mkdir -p build/ramp
+	signoff sim benches/crossings.toml ramp --corner tt -j 1 --out build/ramp/run > build/ramp/log 2>&1; status=$$?; \
+	tail -n 3 build/ramp/log; exit $$status
 
 MISMATCH_SAMPLES := 200
 
