@@ -4,151 +4,216 @@ K {}
 V {}
 S {}
 E {}
-T {Start-up sequencer} -400 -560 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -440 0 0 {name=p1 lab=ICLK}
-C {ipin.sym} -400 -400 0 0 {name=p2 lab=ENL}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=EN}
-C {opin.sym} 3900 -440 0 0 {name=p4 lab=GATE}
-C {opin.sym} 3900 -400 0 0 {name=p5 lab=FILT}
-C {opin.sym} 3900 -360 0 0 {name=p6 lab=READY}
-C {iopin.sym} -400 -300 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 -260 0 0 {name=p8 lab=VSS}
-
-T {supply detector} 0 -480 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=XENB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 0 0 0 {name=l1 lab=EN}
-C {lab_pin.sym} 40 0 0 1 {name=l2 lab=ENB}
-
-C {sky130_fd_pr/pfet_01v8.sym} 200 -360 0 0 {name=MPEN W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -390 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 180 -360 0 0 {name=l4 lab=ENB}
-C {lab_pin.sym} 220 -330 0 1 {name=l5 lab=VDDSW}
-C {lab_pin.sym} 220 -360 0 1 {name=l6 lab=VDD}
-T {off while EN is low, so the detector draws nothing} 250 -400 0 0 0.15 0.15 {}
-
-C {sky130_fd_pr/res_high_po.sym} 220 -240 0 0 {name=R1A W=0.35 L=21.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 220 -270 0 1 {name=l7 lab=VDDSW}
-C {lab_pin.sym} 220 -210 0 1 {name=l8 lab=TAP}
-C {lab_pin.sym} 200 -240 0 0 {name=l9 lab=VSS}
-
-C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=MPHYST W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -270 0 1 {name=l10 lab=VDDSW}
-C {lab_pin.sym} 380 -240 0 0 {name=l11 lab=OKB}
-C {lab_pin.sym} 420 -210 0 1 {name=l12 lab=TAP}
-C {lab_pin.sym} 420 -240 0 1 {name=l13 lab=VDD}
-T {shorts R1A once released, about 45 mV of hysteresis} 450 -200 0 0 0.15 0.15 {}
-
-C {sky130_fd_pr/res_high_po.sym} 220 -120 0 0 {name=R1B W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 220 -150 0 1 {name=l14 lab=TAP}
-C {lab_pin.sym} 220 -90 0 1 {name=l15 lab=DIV}
-C {lab_pin.sym} 200 -120 0 0 {name=l16 lab=VSS}
-
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -60 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l77 lab=VDDSW}
-C {lab_pin.sym} 20 -30 0 1 {name=l78 lab=DIV}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 120 0 0 {name=C2 model=cap_mim_m3_1 W=10.25 L=10.25 MF=1 spiceprefix=X}
-C {lab_pin.sym} 20 90 0 1 {name=l79 lab=DIV}
-C {lab_pin.sym} 20 150 0 1 {name=l80 lab=VSS}
-T {C1 and C2 divide like the resistors (MSENSE's gate counted),
-so DIV is right at once after EN and on a fast ramp.} -180 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 220 120 0 0 {name=R2 W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 220 90 0 1 {name=l17 lab=DIV}
-C {lab_pin.sym} 220 150 0 1 {name=l18 lab=VSS}
-C {lab_pin.sym} 200 120 0 0 {name=l19 lab=VSS}
-T {DIV at 0.66 of VDD, release near 1.48 V at tt} 250 170 0 0 0.15 0.15 {}
-
-C {sky130_fd_pr/res_high_po.sym} 620 -240 0 0 {name=R3 W=0.35 L=183 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 620 -270 0 1 {name=l20 lab=VDDSW}
-C {lab_pin.sym} 620 -210 0 1 {name=l21 lab=SENSE}
-C {lab_pin.sym} 600 -240 0 0 {name=l22 lab=VSS}
-T {sets the trip current} 650 -280 0 0 0.15 0.15 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=MSENSE W=1 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 90 0 1 {name=l23 lab=SENSE}
-C {lab_pin.sym} 580 120 0 0 {name=l24 lab=DIV}
-C {lab_pin.sym} 620 150 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 620 120 0 1 {name=l26 lab=VSS}
-T {release 1.43 to 1.52 V over the corners, 1.39 to 1.47 V on the way down} 650 170 0 0 0.15 0.15 {}
-
-C {sky130_stdcells/nor2_1.sym} 900 0 0 0 {name=XSUPPLY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 840 -20 0 0 {name=l27 lab=SENSE}
-C {lab_pin.sym} 840 20 0 0 {name=l28 lab=ENB}
-C {lab_pin.sym} 960 0 0 1 {name=l29 lab=SUPOK}
-
-C {sky130_stdcells/inv_1.sym} 900 -200 0 0 {name=XOKB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 860 -200 0 0 {name=l30 lab=SUPOK}
-C {lab_pin.sym} 940 -200 0 1 {name=l31 lab=OKB}
-
-T {clear} 1100 -480 0 0 0.25 0.25 {}
-C {sky130_stdcells/and2_1.sym} 1200 0 0 0 {name=XCLEAR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1140 -20 0 0 {name=l32 lab=ENL}
-C {lab_pin.sym} 1140 20 0 0 {name=l33 lab=SUPOK}
-C {lab_pin.sym} 1260 0 0 1 {name=l34 lab=CLEARB}
-C {capa.sym} 1300 120 0 0 {name=CWIRECLEAR m=1 value=3f}
-C {lab_pin.sym} 1300 90 0 1 {name=l35 lab=CLEARB}
-C {lab_pin.sym} 1300 150 0 1 {name=l36 lab=VSS}
-
-C {sky130_stdcells/dfrtp_1.sym} 1500 0 0 0 {name=XSYNC1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1410 -20 0 0 {name=l37 lab=ICLK}
-C {lab_pin.sym} 1410 0 0 0 {name=l38 lab=VDD}
-C {lab_pin.sym} 1410 20 0 0 {name=l39 lab=CLEARB}
-C {lab_pin.sym} 1590 -20 0 1 {name=l40 lab=SYNC}
-
-C {sky130_stdcells/dfrtp_1.sym} 1800 0 0 0 {name=XSYNC2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1710 -20 0 0 {name=l41 lab=ICLK}
-C {lab_pin.sym} 1710 0 0 0 {name=l42 lab=SYNC}
-C {lab_pin.sym} 1710 20 0 0 {name=l43 lab=CLEARB}
-C {lab_pin.sym} 1890 -20 0 1 {name=l44 lab=GATE}
-T {The clear is released through two flops, because it can end
-inside a flop's recovery time before an ICLK edge (0.68 ns at ss, -40 C).} 1410 60 0 0 0.15 0.15 {}
-
-T {counter} 2000 -480 0 0 0.25 0.25 {}
-C {sky130_stdcells/and2_1.sym} 2100 200 0 0 {name=XSTOP VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2040 180 0 0 {name=l45 lab=GATE}
-C {lab_pin.sym} 2040 220 0 0 {name=l46 lab=READYB}
-C {lab_pin.sym} 2160 200 0 1 {name=l47 lab=RUN}
-T {stops the counter once READY is high} 2040 250 0 0 0.15 0.15 {}
-
-C {sky130_stdcells/dfrbp_1.sym} 2400 0 0 0 {name=XBIT0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2310 -20 0 0 {name=l48 lab=ICLK}
-C {lab_pin.sym} 2310 0 0 0 {name=l49 lab=BIT0B}
-C {lab_pin.sym} 2310 20 0 0 {name=l50 lab=RUN}
-C {lab_pin.sym} 2490 -20 0 1 {name=l51 lab=BIT0}
-C {lab_pin.sym} 2490 0 0 1 {name=l52 lab=BIT0B}
-
-C {sky130_stdcells/dfsbp_1.sym} 2700 0 0 0 {name=XBIT1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2610 -20 0 0 {name=l53 lab=BIT0B}
-C {lab_pin.sym} 2610 0 0 0 {name=l54 lab=BIT1B}
-C {lab_pin.sym} 2610 20 0 0 {name=l55 lab=GATE}
-C {lab_pin.sym} 2790 -20 0 1 {name=l56 lab=BIT1}
-C {lab_pin.sym} 2790 0 0 1 {name=l57 lab=BIT1B}
-T {Set while cleared, so the count stands at 2 when GATE rises
-and FILT and READY follow edges 16 and 32.} 2610 60 0 0 0.15 0.15 {}
-
-C {sky130_stdcells/dfrbp_1.sym} 3000 0 0 0 {name=XBIT2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2910 -20 0 0 {name=l58 lab=BIT1B}
-C {lab_pin.sym} 2910 0 0 0 {name=l59 lab=BIT2B}
-C {lab_pin.sym} 2910 20 0 0 {name=l60 lab=GATE}
-C {lab_pin.sym} 3090 -20 0 1 {name=l61 lab=BIT2}
-C {lab_pin.sym} 3090 0 0 1 {name=l62 lab=BIT2B}
-
-C {sky130_stdcells/dfrbp_1.sym} 3300 0 0 0 {name=XBIT3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3210 -20 0 0 {name=l63 lab=BIT2B}
-C {lab_pin.sym} 3210 0 0 0 {name=l64 lab=BIT3B}
-C {lab_pin.sym} 3210 20 0 0 {name=l65 lab=GATE}
-C {lab_pin.sym} 3390 -20 0 1 {name=l66 lab=BIT3}
-C {lab_pin.sym} 3390 0 0 1 {name=l67 lab=BIT3B}
-
-T {outputs} 3500 -480 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfrtp_1.sym} 3600 0 0 0 {name=XFILT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3510 -20 0 0 {name=l68 lab=BIT3B}
-C {lab_pin.sym} 3510 0 0 0 {name=l69 lab=VDD}
-C {lab_pin.sym} 3510 20 0 0 {name=l70 lab=GATE}
-C {lab_pin.sym} 3690 -20 0 1 {name=l71 lab=FILT}
-
-C {sky130_stdcells/dfrbp_1.sym} 3600 240 0 0 {name=XREADY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 3510 220 0 0 {name=l72 lab=BIT3B}
-C {lab_pin.sym} 3510 240 0 0 {name=l73 lab=FILT}
-C {lab_pin.sym} 3510 260 0 0 {name=l74 lab=GATE}
-C {lab_pin.sym} 3690 220 0 1 {name=l75 lab=READY}
-C {lab_pin.sym} 3690 240 0 1 {name=l76 lab=READYB}
+T {Start-up sequencer} -480 -760 0 0 0.5 0.5 {}
+T {supply detector} -440 -660 0 0 0.3 0.3 {}
+T {MPEN (4/0.15) switches the detector off while EN is low, so it draws nothing.
+R1A, R1B and R2 (0.35 um wide, 21.5, 220 and 470 um long) put DIV at 0.66 of VDD,
+for a release near 1.48 V at tt. MPHYST (0.42/0.15) shorts R1A once released,
+for about 45 mV of hysteresis. R3 (183 um) sets the trip current of MSENSE (1/4).
+Release is at 1.43 to 1.52 V over the corners, and at 1.39 to 1.47 V on the way down.
+C1 (16 x 16 um) and C2 (10.25 x 10.25 um) divide like the resistors (MSENSE's gate counted),
+so DIV is right at once after EN and on a fast ramp.} -440 -620 0 0 0.2 0.2 {}
+T {SUPOK is high once VDD is up with EN high,
+and OKB then turns MPHYST on} 620 -200 0 0 0.2 0.2 {}
+T {clear} 800 -660 0 0 0.3 0.3 {}
+T {CWIRECLEAR is the estimated wire load of the clear line} 1140 300 0 0 0.2 0.2 {}
+T {synchroniser} 1120 -660 0 0 0.3 0.3 {}
+T {The clear is released through two flops, because it can end inside
+a flop's recovery time before an ICLK edge (0.68 ns at ss, -40 C)} 1120 -620 0 0 0.2 0.2 {}
+T {counter} 1740 -660 0 0 0.3 0.3 {}
+T {XBIT1 is set while cleared, so the count stands at 2 when GATE rises
+and FILT and READY follow edges 16 and 32. XSTOP stops the counter
+once READY is high} 1740 -620 0 0 0.2 0.2 {}
+T {outputs} 3420 -660 0 0 0.3 0.3 {}
+C {ipin.sym} 1040 -40 0 0 {name=p1 lab=ICLK}
+C {ipin.sym} 820 100 0 0 {name=p2 lab=ENL}
+C {ipin.sym} -480 -300 0 0 {name=p3 lab=EN}
+C {opin.sym} 1720 80 0 0 {name=p4 lab=GATE}
+C {opin.sym} 3760 80 0 0 {name=p5 lab=FILT}
+C {opin.sym} 3760 340 0 0 {name=p6 lab=READY}
+C {iopin.sym} -480 -400 0 1 {name=p7 lab=VDD}
+C {iopin.sym} -480 320 0 1 {name=p8 lab=VSS}
+N -480 -400 -80 -400 {lab=VDD}
+N -80 -400 1000 -400 {lab=VDD}
+N -480 320 -200 320 {lab=VSS}
+N -200 320 100 320 {lab=VSS}
+N 100 320 520 320 {lab=VSS}
+N 520 320 1000 320 {lab=VSS}
+N -480 -300 -360 -300 {lab=EN}
+N -80 -400 -80 -330 {lab=VDD}
+N -80 -330 -80 -300 {lab=VDD}
+N -280 -300 -200 -300 {lab=ENB}
+N -200 -300 -120 -300 {lab=ENB}
+N -80 -270 -80 -230 {lab=VDDSW}
+N -200 -230 -80 -230 {lab=VDDSW}
+N -80 -230 100 -230 {lab=VDDSW}
+N 100 -230 300 -230 {lab=VDDSW}
+N 300 -230 520 -230 {lab=VDDSW}
+N 100 -230 100 -190 {lab=VDDSW}
+N 300 -230 300 -190 {lab=VDDSW}
+N 100 -130 100 -100 {lab=TAP}
+N 100 -100 200 -100 {lab=TAP}
+N 200 -100 300 -100 {lab=TAP}
+N 300 -130 300 -100 {lab=TAP}
+N 100 -100 100 -60 {lab=TAP}
+N 100 0 100 60 {lab=DIV}
+N 100 60 100 130 {lab=DIV}
+N 100 190 100 320 {lab=VSS}
+N -200 -230 -200 -130 {lab=VDDSW}
+N -200 -70 -200 60 {lab=DIV}
+N -200 60 100 60 {lab=DIV}
+N -200 60 -200 130 {lab=DIV}
+N -200 190 -200 320 {lab=VSS}
+N 520 -230 520 -130 {lab=VDDSW}
+N 520 190 520 320 {lab=VSS}
+N 520 160 520 190 {lab=VSS}
+N 520 -70 520 20 {lab=SENSE}
+N 520 20 520 130 {lab=SENSE}
+N 100 60 260 60 {lab=DIV}
+N 260 60 420 60 {lab=DIV}
+N 420 60 420 160 {lab=DIV}
+N 420 160 480 160 {lab=DIV}
+N 520 20 570 20 {lab=SENSE}
+N 570 20 620 20 {lab=SENSE}
+N 740 40 760 40 {lab=SUPOK}
+N 760 -100 760 -30 {lab=SUPOK}
+N 760 -30 760 40 {lab=SUPOK}
+N 760 -100 820 -100 {lab=SUPOK}
+N 820 100 880 100 {lab=ENL}
+N 760 40 760 140 {lab=SUPOK}
+N 760 140 880 140 {lab=SUPOK}
+N 1000 120 1040 120 {lab=CLEARB}
+N 1040 120 1110 120 {lab=CLEARB}
+N 1040 120 1040 200 {lab=CLEARB}
+N 1040 200 1070 200 {lab=CLEARB}
+N 1070 200 1100 200 {lab=CLEARB}
+N 1100 200 1370 200 {lab=CLEARB}
+N 1370 120 1370 200 {lab=CLEARB}
+N 1370 120 1410 120 {lab=CLEARB}
+N 1100 200 1100 230 {lab=CLEARB}
+N 1040 -40 1080 -40 {lab=ICLK}
+N 1080 -40 1200 -40 {lab=ICLK}
+N 1200 -40 1380 -40 {lab=ICLK}
+N 1380 -40 1970 -40 {lab=ICLK}
+N 1080 -40 1080 80 {lab=ICLK}
+N 1080 80 1110 80 {lab=ICLK}
+N 1380 -40 1380 80 {lab=ICLK}
+N 1380 80 1410 80 {lab=ICLK}
+N 1290 80 1340 80 {lab=SYNC}
+N 1340 80 1340 90 {lab=SYNC}
+N 1340 90 1340 100 {lab=SYNC}
+N 1340 100 1410 100 {lab=SYNC}
+N 1590 80 1640 80 {lab=GATE}
+N 1640 80 1720 80 {lab=GATE}
+N 1640 80 1640 240 {lab=GATE}
+N 1640 240 1740 240 {lab=GATE}
+N 1860 260 1910 260 {lab=RUN}
+N 1910 260 1960 260 {lab=RUN}
+N 1960 120 1960 260 {lab=RUN}
+N 1960 120 2010 120 {lab=RUN}
+N 1970 -40 1970 80 {lab=ICLK}
+N 1970 80 2010 80 {lab=ICLK}
+N 2190 100 2270 100 {lab=BIT0B}
+N 2270 20 2270 100 {lab=BIT0B}
+N 1990 20 2120 20 {lab=BIT0B}
+N 2120 20 2270 20 {lab=BIT0B}
+N 1990 20 1990 100 {lab=BIT0B}
+N 1990 100 2010 100 {lab=BIT0B}
+N 2530 100 2610 100 {lab=BIT1B}
+N 2610 20 2610 100 {lab=BIT1B}
+N 2330 20 2460 20 {lab=BIT1B}
+N 2460 20 2610 20 {lab=BIT1B}
+N 2330 20 2330 100 {lab=BIT1B}
+N 2330 100 2350 100 {lab=BIT1B}
+N 2870 100 2950 100 {lab=BIT2B}
+N 2950 20 2950 100 {lab=BIT2B}
+N 2670 20 2800 20 {lab=BIT2B}
+N 2800 20 2950 20 {lab=BIT2B}
+N 2670 20 2670 100 {lab=BIT2B}
+N 2670 100 2690 100 {lab=BIT2B}
+N 3210 100 3290 100 {lab=BIT3B}
+N 3290 20 3290 100 {lab=BIT3B}
+N 3010 20 3140 20 {lab=BIT3B}
+N 3140 20 3290 20 {lab=BIT3B}
+N 3010 20 3010 100 {lab=BIT3B}
+N 3010 100 3030 100 {lab=BIT3B}
+N 2270 100 2300 100 {lab=BIT0B}
+N 2300 80 2300 100 {lab=BIT0B}
+N 2300 80 2350 80 {lab=BIT0B}
+N 2610 100 2640 100 {lab=BIT1B}
+N 2640 80 2640 100 {lab=BIT1B}
+N 2640 80 2690 80 {lab=BIT1B}
+N 2950 100 2980 100 {lab=BIT2B}
+N 2980 80 2980 100 {lab=BIT2B}
+N 2980 80 3030 80 {lab=BIT2B}
+N 3290 100 3320 100 {lab=BIT3B}
+N 3320 80 3320 100 {lab=BIT3B}
+N 3320 80 3430 80 {lab=BIT3B}
+N 3320 100 3320 340 {lab=BIT3B}
+N 3320 340 3430 340 {lab=BIT3B}
+N 3610 80 3660 80 {lab=FILT}
+N 3660 80 3760 80 {lab=FILT}
+N 3660 80 3660 220 {lab=FILT}
+N 3360 220 3660 220 {lab=FILT}
+N 3360 220 3360 360 {lab=FILT}
+N 3360 360 3430 360 {lab=FILT}
+N 3610 340 3760 340 {lab=READY}
+C {sky130_stdcells/inv_1.sym} -320 -300 0 0 {name=XENB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MPEN W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 100 -160 0 0 {name=R1A W=0.35 L=21.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -160 0 1 {name=MPHYST W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 100 -30 0 0 {name=R1B W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -100 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 160 0 0 {name=C2 model=cap_mim_m3_1 W=10.25 L=10.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 100 160 0 0 {name=R2 W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -100 0 0 {name=R3 W=0.35 L=183 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 160 0 0 {name=MSENSE W=1 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_stdcells/nor2_1.sym} 680 40 0 0 {name=XSUPPLY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 860 -100 0 0 {name=XOKB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/and2_1.sym} 940 120 0 0 {name=XCLEAR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {capa.sym} 1100 260 0 0 {name=CWIRECLEAR m=1 value=3f}
+C {sky130_stdcells/dfrtp_1.sym} 1200 100 0 0 {name=XSYNC1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrtp_1.sym} 1500 100 0 0 {name=XSYNC2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/and2_1.sym} 1800 260 0 0 {name=XSTOP VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrbp_1.sym} 2100 100 0 0 {name=XBIT0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfsbp_1.sym} 2440 100 0 0 {name=XBIT1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrbp_1.sym} 2780 100 0 0 {name=XBIT2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrbp_1.sym} 3120 100 0 0 {name=XBIT3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrtp_1.sym} 3520 100 0 0 {name=XFILT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrbp_1.sym} 3520 360 0 0 {name=XREADY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_wire.sym} -200 -300 0 0 {name=l1 lab=ENB}
+C {lab_wire.sym} 300 -230 0 0 {name=l2 lab=VDDSW}
+C {lab_pin.sym} 80 -160 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 300 -160 0 0 {name=l4 lab=VDD}
+C {lab_pin.sym} 340 -160 0 1 {name=l5 lab=OKB}
+C {lab_wire.sym} 200 -100 0 0 {name=l6 lab=TAP}
+C {lab_pin.sym} 80 -30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 80 160 0 0 {name=l8 lab=VSS}
+C {lab_pin.sym} 500 -100 0 0 {name=l9 lab=VSS}
+C {lab_wire.sym} 260 60 0 0 {name=l10 lab=DIV}
+C {lab_wire.sym} 570 20 0 0 {name=l11 lab=SENSE}
+C {lab_pin.sym} 620 60 0 0 {name=l12 lab=ENB}
+C {lab_wire.sym} 760 -30 0 1 {name=l13 lab=SUPOK}
+C {lab_pin.sym} 900 -100 0 1 {name=l14 lab=OKB}
+C {lab_pin.sym} 1100 290 0 0 {name=l15 lab=VSS}
+C {lab_wire.sym} 1070 200 0 0 {name=l16 lab=CLEARB}
+C {lab_pin.sym} 1110 100 0 0 {name=l17 lab=VDD}
+C {lab_wire.sym} 1200 -40 0 0 {name=l18 lab=ICLK}
+C {lab_wire.sym} 1340 90 0 1 {name=l19 lab=SYNC}
+C {lab_pin.sym} 1740 280 0 0 {name=l20 lab=READYB}
+C {lab_wire.sym} 1910 260 0 0 {name=l21 lab=RUN}
+C {lab_pin.sym} 2190 80 0 1 {name=l22 lab=BIT0}
+C {lab_wire.sym} 2120 20 0 0 {name=l23 lab=BIT0B}
+C {lab_pin.sym} 2530 80 0 1 {name=l24 lab=BIT1}
+C {lab_wire.sym} 2460 20 0 0 {name=l25 lab=BIT1B}
+C {lab_pin.sym} 2870 80 0 1 {name=l26 lab=BIT2}
+C {lab_wire.sym} 2800 20 0 0 {name=l27 lab=BIT2B}
+C {lab_pin.sym} 3210 80 0 1 {name=l28 lab=BIT3}
+C {lab_wire.sym} 3140 20 0 0 {name=l29 lab=BIT3B}
+C {lab_pin.sym} 2350 120 0 0 {name=l30 lab=GATE}
+C {lab_pin.sym} 2690 120 0 0 {name=l31 lab=GATE}
+C {lab_pin.sym} 3030 120 0 0 {name=l32 lab=GATE}
+C {lab_pin.sym} 3430 100 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 3430 120 0 0 {name=l34 lab=GATE}
+C {lab_pin.sym} 3430 380 0 0 {name=l35 lab=GATE}
+C {lab_pin.sym} 3610 360 0 1 {name=l36 lab=READYB}
