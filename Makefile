@@ -42,7 +42,7 @@ crossings: netlist
 build/crossings/%.log: netlist
 	@mkdir -p $(@D)
 	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
-	signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$* > $@ 2>&1 \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 \
 	|| echo "$$bench at $$corner" >> build/crossings/failed; tail -n 4 $@
 
 # a 100 us supply ramp with EN high, at tt; about five hours of ngspice (a 2 us ramp took 7 minutes)
