@@ -5,8 +5,11 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist sim test check crossings ramp mismatch clean
+.PHONY: all netlist layout images sim test check crossings ramp mismatch clean
 
 all: netlist
 
@@ -18,13 +21,27 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEM_RC)
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEM_RC) -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
+layout: $(GDS)
+
+# Magic saves its device cells in the working folder, so each layout runs in a folder of its own
+build/layout/%.gds: layout/%.tcl
+	@rm -rf $@ build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && LAYOUT_GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ../$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+
+# Outside CI: a picture of each drawn block for the documents
+images: $(patsubst build/layout/%.gds,doc/%_layout.png,$(GDS))
+
+doc/%_layout.png: build/layout/%.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@
+
 sim: netlist
 	signoff sim signoff/chrys.toml top --corner tt
 
 test:
 	tclsh tests/all.tcl
 
-check: netlist test
+check: netlist layout test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; exit $$status
 

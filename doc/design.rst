@@ -185,3 +185,72 @@ part is the rest. We do not fit A + B/f instead, because the 5 MOhm filters shap
 above their corner. The 1/f^3 corner is taken on the whole estimate, where ring flicker through c0 plus bias-line
 flicker meets ring white plus bias-line white, so flicker on VBNR and VBPR moves it, and the bench prints how the
 1/f^3 part at 1 MHz divides between the ring and the bias lines.
+
+Bias layout
+-----------
+
+The bias block is drawn by layout/chrys_bias.tcl, a Magic script that places the kit's device generators and
+draws every wire with paint commands. ``make layout`` writes build/layout/chrys_bias.gds, and ``make images``
+redraws the picture below. The block measures 185 by 268 um (49,500 um2).
+
+.. image:: chrys_bias_layout.png
+
+Each device sits in its own guard ring. NMOS rows stand on a VSS rail in metal1 and PMOS rows hang upside down
+from a VDD rail, so every PMOS row faces the NMOS row below it across a channel of metal2 tracks, one track a net.
+A gate, a drain, or a source that is not on the rail leaves the device on a metal3 stub in the gap beside it and
+lands on its track. Nets that reach more than one channel run on metal3 spines along the left edge, beside the
+wide VDD and VSS spines. The script checks that no two metal3 stubs of different nets come within the metal3
+rules of each other, because a stub from the row above and one from the row below can meet in the channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, from the top
+     - Contents
+   * - P1
+     - enable and bypass logic (PMOS), the IOTA mirror (MDIODE beside MTAILA, MTAILB and MFEED), MPD, MPO, the
+       pass device, its pull-up and the switch, dummies at both ends
+   * - PA
+     - A2's input pair as A B B A, each half in a well of its own source, dummies at both ends
+   * - N1
+     - logic NMOS, the OTA's tail diode, RDA, the switches, A2's low-threshold mirrors between dummies
+   * - P2
+     - the OTA's header and loads, with MOMA and MOMB outside MOPA and MOPB
+   * - N2
+     - the OTA's pair as A B B A between dummies, its tails, RDEG and the output devices
+   * - P3, N3
+     - the replicas XREP and XVBP side by side, N3 mirrored about its middle, dummies at both ends
+   * - P4
+     - the PMOS taps and bypass devices, each over the middle of one filter resistor
+   * - N4
+     - the two filter chains, the NMOS taps hung from the channel side, and R_C
+
+Multi-finger devices that are split in two (the pair halves, MTGN's two fingers, whose short gates the kit
+generator would contact at alternate ends) are parallel devices that LVS merges back.
+
+Each filter line is one serpentine of 60 straight 100 um res_high_po segments (W = 0.35 um) joined in metal1,
+because the kit's 0.35 um generator draws no bends. The taps leave at every tenth joint, and LVS merges the ten
+segments between taps into the schematic's 1000 um resistor. The MIM capacitors lie over the chains: CC and CVBN
+over the VBN line, CVBPR, CBYP and CBYPB over the VBP line. Every bottom plate is VDD or VSS, so it also shields
+the chain from the top plates. In the filter's channel BYPB is the top track, where the PMOS taps' gates land, and
+BYP the bottom one, where the NMOS taps' gates land, so no bypass gate stub crosses VBNR or VBPR. The NMOS taps
+hang from the channel side of their tall row, which keeps their stubs a few um long; hung from the rail, their
+BYP and VBPR stubs ran side by side for 100 um and coupled 11 fF.
+
+``signoff run signoff/chrys_bias.toml`` passes DRC (KLayout and Magic) and LVS, and its one row, V(VR) against
+V(VCTRL) at 0.375 V with the bias block alone, reads 8.2 to 10.8 mV against at most 15. The extracted netlist
+adds 1.77 pF of wiring in all. The largest couplings of the filter outputs to switching nets are 0.69 fF (VBPR to
+BYP) and 0.37 fF (VBNR to BYP).
+
+.. list-table::
+   :header-rows: 1
+
+   * - span at tt (MHz)
+     - slow end, -40 / 85 C
+     - fast end, -40 / 85 C
+   * - schematic bias
+     - 173.51 / 201.80
+     - 698.36 / 646.29
+   * - extracted bias
+     - 173.54 / 202.01
+     - 697.84 / 644.76

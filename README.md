@@ -31,10 +31,11 @@ less than 40 ns, so a tile can stop its clock whenever it idles.
 
 ## Results
 
-Figures from `signoff sim` runs of every bench on 2026-12-25, on the schematic netlists (the ring and bias are
-not drawn yet). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C,
-low R and C). Most runs were made before two late changes: the OTA's header went from 32/0.15 to 48/0.5 um
-(off current at ff_hot 2.871 to 1.726 uA, off bench rerun), and the internal clock's series PMOS pair went from
+Figures from `signoff sim` runs of every bench on 2026-12-25, on the schematic netlists. The bias block has
+since been drawn (doc/design.rst, Bias layout), and the ring is not drawn yet. Corners are tt (1.80 V, 27 C),
+ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Most runs were made before two
+late changes: the OTA's header went from 32/0.15 to 48/0.5 um (off current at ff_hot 2.871 to 1.726 uA, off
+bench rerun), and the internal clock's series PMOS pair went from
 1.5 to 2.0 um (duty at 400 MHz at tt 48.98 to 50.46%). The tt figures of the span, top and duty benches
 and the off bench at ff_hot come from runs after both changes. Rows that are not met stand in
 signoff/pending. The CI run of `.ci/run` on a clean clone of commit ad1f082 took about 47 minutes and ended in
@@ -90,9 +91,11 @@ says half the supply, and we hold the design to the stricter rule because a low-
 
 ```
 make sim      # the whole circuit at the typical corner, with its figures
+make layout   # the drawn blocks' GDS from their Magic scripts in layout/
 make check    # the tests, then signoff run on every configuration in signoff/
 make crossings  # outside CI: span, pm, startup and off at the crossing corners of benches/crossings.toml
 make mismatch   # outside CI: 200 mismatch samples of the duty and span benches at tt
+make images     # outside CI: doc/CELL_layout.png of each drawn block
 ```
 
 Neither `make crossings` nor `make mismatch` has been run on the present circuit yet (signoff/pending).
