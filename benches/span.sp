@@ -27,7 +27,7 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(xchip.p3) v(xchip.n3) v(xchip.p0) v(xchip.filt) v(xchip.xbias.vci) v(xchip.xbias.csa) v(xchip.xbias.csb) v(xchip.xbias.cso) v(xchip.xbias.csp) v(xchip.xring.xstage0.tail) v(xchip.xring.xstage1.tail) v(xchip.xring.xstage2.tail) v(xchip.xring.xstage3.tail)
+save v(vdd) v(xchip.p3) v(xchip.n3) v(xchip.p0) v(xchip.filt) v(xchip.xbias.vci) v(xchip.xbias.csa) v(xchip.xbias.csb) v(xchip.xbias.cso) v(xchip.xbias.csp) v(xchip.xring.tail0) v(xchip.xring.tail1) v(xchip.xring.tail2) v(xchip.xring.tail3)
 let tail_vds_min_v = 10
 let a2_tail_vds_min_v = 10
 let ota_tail_vds_min_v = 10
@@ -74,10 +74,10 @@ foreach end 0 1
   let low_mv = 1000*(low - vci)
 
   * ring tails at the crossing, and the amplifiers' tails
-  meas tran tail0 min v(xchip.xring.xstage0.tail) from=200n to=300n
-  meas tran tail1 min v(xchip.xring.xstage1.tail) from=200n to=300n
-  meas tran tail2 min v(xchip.xring.xstage2.tail) from=200n to=300n
-  meas tran tail3 min v(xchip.xring.xstage3.tail) from=200n to=300n
+  meas tran tail0 min v(xchip.xring.tail0) from=200n to=300n
+  meas tran tail1 min v(xchip.xring.tail1) from=200n to=300n
+  meas tran tail2 min v(xchip.xring.tail2) from=200n to=300n
+  meas tran tail3 min v(xchip.xring.tail3) from=200n to=300n
   foreach stage tail0 tail1 tail2 tail3
     if $stage < tail_vds_min_v
       let tail_vds_min_v = $stage

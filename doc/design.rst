@@ -170,6 +170,98 @@ loops start to work (about 1.3 V) and below 1.62 V.
 The detector figures come from scratch runs of the sequencer and converter on the first cut's ring and bias;
 they were not repeated on the present bias.
 
+Ring layout
+-----------
+
+The ring is drawn by layout/chrys_ring.tcl, a Magic script that places the kit's device generators and paints
+the wires (``make layout`` writes build/layout/chrys_ring.gds). One stage is drawn as a subcell and placed four
+times in a 2 x 2 grid, stages 0 and 1 above stages 3 and 2, all in the same orientation. A second copy of the
+subcell without the converter dummies serves stage 3, whose outputs feed the real converter at the top level,
+and it keeps every wire of the others, so all eight nodes see the same wiring.
+
+.. image:: chrys_ring_layout.png
+
+A stage is built up in rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - converter dummies
+     - two 4/0.15 pairs with their 2/0.5 tails on VBD, gates on the stage's own outputs
+   * - tail
+     - 96/0.5 in 12 fingers on VBN, a dummy finger at each end, substrate taps above and below
+   * - input pair
+     - six 12/0.5 units interdigitated A B A B A B (A on INP, B on INN), a dummy at each end
+   * - bias loads
+     - MBIASN and MBIASP on VBP, mirrored about the stage's centre, dummies at the ends
+   * - diode loads
+     - MDIODEN and MDIODEP, mirrored, dummies at the ends, n-well tap above
+
+Dummies have gate, source and drain on their row's supply, so LVS drops them. Devices at L = 0.5 um have gate
+contacts on one side only, the side their gate strip runs on. Each output leaves on a metal3 column, OUTN 3 um
+left of the stage's centre and OUTP 3 um right of it, which ties the pair's drain strap, both load drains, the
+diode's gate and the converter dummies' gates. Stages 0 to 1 and 2 to 3 connect in metal4 along the rows, and
+1 to 2 and 3 to 0 drop or rise in metal3 through the neighbouring stage. The crossover from stage 3 to stage 0 is
+two mirror-image jogs in metal4, N3 from the left column to the INP strip and P3 from the right column to the
+INN strip. Bias and supply rails run along the rows in metal1 and join metal3 spines at the left edge, where the
+ports are labelled.
+
+We keep metal1 on the source and drain stripes only where a strap lands (40% of the finger). With full stripes a
+load device had 4.5 fF between drain and source in extraction, and 2.0 fF with the shortened ones, which took
+the wiring capacitance of each ring node from about 44 to 35 fF. Dropping the unused gate contacts and spacing
+the P and N wires between stages 3 um apart in metal4 took it to 33 fF.
+
+Extracted wiring capacitance (``signoff extract``, Magic, capacitance only), summed over every neighbour of the
+node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - P0
+     - N0
+     - P1
+     - N1
+     - P2
+     - N2
+     - P3
+     - N3
+   * - wiring (fF)
+     - 32.6
+     - 32.9
+     - 32.5
+     - 33.2
+     - 32.9
+     - 33.2
+     - 32.6
+     - 32.1
+
+The largest parts on N0 are 10.7 fF to VDD (mostly inside the load devices), 5.1 fF to VSS, 3.6 fF to stage 0's
+tail, 2.5 fF to VBP and 2.4 fF to P0. The whole cell has 491 fF of wiring capacitance (signoff's
+chrys_ring.wiring_fF). The schematic had carried 10 fF a node as an estimate, now removed.
+
+The ring's own configuration (signoff/chrys_ring.toml) runs the ring alone in benches/ring.sp, with 300 uA a
+stage set by diodes matched to the tail (VBN) and, at half that current, to a load device (VBP), which puts a
+switched stage's low level where the replica loop would. Its row holds the frequency between 250 and 450 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring alone at 300 uA a stage (MHz)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - schematic, no wire estimate
+     - 403.2
+     - 335.3
+     - 475.3
+   * - extracted
+     - 345.3
+     - 277.2
+     - 417.0
+
 The impulse sensitivity function
 --------------------------------
 

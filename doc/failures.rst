@@ -131,6 +131,12 @@ The header is now 48/0.5 um, and the off current is 1.726 uA (off bench). Making
 moved the span ends up by about 8%, because the pass device then left saturation at the slow end, so the switch
 stays short.
 
+**Span bench voided on the extracted ring.** The deck probed the ring's tails inside each stage
+(xchip.xring.xstage0.tail). The extracted ring is flat, and signoff renames such inner probes only in a cell that
+the deck instantiates itself, so ngspice stopped with "no such vector". Each stage now brings its tail out as a
+port (TAIL), and the ring names the four nets TAIL0 to TAIL3, which keep their names in the extracted netlist
+(`signoff extract signoff/chrys_ring.toml chrys_ring`). The bias names its replicas' tails REPTAIL and VBPTAIL.
+
 **pm bench timed out at ss_cold.** The small-signal runs start from an operating point with EN high and the
 ring running. At ss_cold and the fast end, with the filter bypassed, gmin and source stepping failed and the
 transient operating point did not finish in 30 minutes (CI run of commit ad1f082), so the margin rows there gave
@@ -165,6 +171,15 @@ and the restore pair wakes in a random state. The first cycle could then pass a 
 0.63 ns high phase (ff_hot) into the tile (stop bench). Two kit flops (sky130_fd_sc_hd__dfrtp_1) clocked by the
 converter's internal clock and cleared by ENL now hold the gate closed for two cycles. Their output passes a latch
 like the enable latch, so the gate still changes only while the clock is low.
+
+**Converter too slow at the fast end at ss, -40 C.** At ss_cold the fast end runs near 620 MHz, and the
+duty there read 58 to 65% (startup bench, and a scratch copy of it). With low R and C at ss and -40 C (make
+crossings) the fast end runs at 750 MHz and the converter stopped: ICLK stayed high, so FILT and READY never rose
+although the ring ran with 0.97 V of differential swing. Each converter half ran on 40 uA. Tails of 4/0.5 um
+(80 uA) give 52.8% at ss_cold and 53.5% at 750 MHz (scratch copy), 49.3% at 400 MHz at ff_hot (top bench,
+45.9% before) and 5.90 mW at tt against 5.75. The same change closed the duty spread over mismatch: 20 samples
+at tt read 47.83 to 53.33% (duty bench), against 44.88 to 54.45% before, so the starved converter was the
+source of that spread. Tails of 3/0.5 um left 57.1% at 750 MHz.
 
 Phase noise
 -----------

@@ -412,6 +412,7 @@ and CVBN (22 x 22 MIM, about 1 pF) put the replica loop's crossover near
 100 MHz with 70 deg or more} -140 1940 0 0 0.2 0.2 {}
 
 C {chrys_delay.sym} 1660 1340 0 0 {name=XREP}
+C {lab_pin.sym} 1660 1420 3 0 {name=lt1 lab=REPTAIL}
 C {lab_pin.sym} 1580 1300 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 1320 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 1580 1360 0 0 {name=l67 lab=VBN}
@@ -421,6 +422,7 @@ C {lab_pin.sym} 1740 1360 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1740 1380 0 1 {name=l71 lab=VSS}
 N 1740 1320 1800 1320 {lab=REP}
 C {chrys_delay.sym} 1660 1660 0 0 {name=XVBP}
+C {lab_pin.sym} 1660 1740 3 0 {name=lt2 lab=VBPTAIL}
 C {lab_pin.sym} 1580 1620 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 1580 1640 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 1580 1680 0 0 {name=l74 lab=VBN}

@@ -30,6 +30,7 @@ N 180 30 180 60 {lab=TAIL}
 N 500 30 500 60 {lab=TAIL}
 N 180 60 500 60 {lab=TAIL}
 N 340 60 340 110 {lab=TAIL}
+N 500 60 560 60 {lab=TAIL}
 N 40 140 300 140 {lab=VBN}
 N 340 140 340 170 {lab=VSS}
 N 340 170 340 220 {lab=VSS}
@@ -58,6 +59,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 1 {name=MINN W=36 L=0.5 nf=9 mult=1 ad="'
 C {lab_pin.sym} 500 0 0 0 {name=l4 lab=VSS}
 C {lab_pin.sym} 580 0 0 1 {name=l5 lab=INN}
 C {lab_pin.sym} 500 60 0 1 {name=l7 lab=TAIL}
+C {opin.sym} 560 60 0 0 {name=p9 lab=TAIL}
 T {input pair 36/0.5: its gates are most of the
 node load, sized for 400 MHz at 1.25 mA in the ring
 at tt. The long channel lets the pair steer less

@@ -35,5 +35,8 @@ T {VDD} 55 12 0 1 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
 L 4 80 40 60 40 {}
 T {VSS} 55 32 0 1 0.15 0.15 {}
+B 5 -2.5 77.5 2.5 82.5 {name=TAIL dir=out}
+L 4 0 80 0 60 {}
+T {TAIL} 5 48 0 0 0.15 0.15 {}
 T {@symname} 0 -10 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -75 0 0 0.2 0.2 {hcenter=true}

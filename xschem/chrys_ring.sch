@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {chrys_delay.sym} 160 0 0 0 {name=XSTAGE0}
+C {lab_pin.sym} 160 80 3 0 {name=lt0 lab=TAIL0}
 N 80 20 40 20 {lab=VBN}
 C {lab_pin.sym} 40 20 0 0 {name=l1 lab=VBN}
 N 80 40 60 40 {lab=VBP}
@@ -24,6 +25,7 @@ C {lab_pin.sym} 370 -80 0 1 {name=l5 lab=P0}
 N 390 -20 390 80 {lab=N0}
 C {lab_pin.sym} 390 80 0 1 {name=l6 lab=N0}
 C {chrys_delay.sym} 580 0 0 0 {name=XSTAGE1}
+C {lab_pin.sym} 580 80 3 0 {name=lt1 lab=TAIL1}
 N 500 20 460 20 {lab=VBN}
 C {lab_pin.sym} 460 20 0 0 {name=l7 lab=VBN}
 N 500 40 480 40 {lab=VBP}
@@ -43,6 +45,7 @@ C {lab_pin.sym} 790 -80 0 1 {name=l11 lab=P1}
 N 810 -20 810 80 {lab=N1}
 C {lab_pin.sym} 810 80 0 1 {name=l12 lab=N1}
 C {chrys_delay.sym} 1000 0 0 0 {name=XSTAGE2}
+C {lab_pin.sym} 1000 80 3 0 {name=lt2 lab=TAIL2}
 N 920 20 880 20 {lab=VBN}
 C {lab_pin.sym} 880 20 0 0 {name=l13 lab=VBN}
 N 920 40 900 40 {lab=VBP}
@@ -62,6 +65,7 @@ C {lab_pin.sym} 1210 -80 0 1 {name=l17 lab=P2}
 N 1230 -20 1230 80 {lab=N2}
 C {lab_pin.sym} 1230 80 0 1 {name=l18 lab=N2}
 C {chrys_delay.sym} 1420 0 0 0 {name=XSTAGE3}
+C {lab_pin.sym} 1420 80 3 0 {name=lt3 lab=TAIL3}
 N 1340 20 1300 20 {lab=VBN}
 C {lab_pin.sym} 1300 20 0 0 {name=l19 lab=VBN}
 N 1340 40 1320 40 {lab=VBP}
@@ -226,58 +230,6 @@ two 4/0.15 converter inputs
 (converter A with P on the left,
 B with N on the left), each pair
 on a 2/0.5 tail on VBD} 1270 160 0 0 0.2 0.2 {}
-C {capa.sym} 100 520 0 0 {name=CWIREP0 m=1 value=10f}
-N 100 490 100 470 {lab=P0}
-C {lab_pin.sym} 100 470 0 0 {name=l63 lab=P0}
-N 100 550 100 570 {lab=VSS}
-C {lab_pin.sym} 100 570 0 0 {name=l64 lab=VSS}
-C {capa.sym} 220 520 0 0 {name=CWIREN0 m=1 value=10f}
-N 220 490 220 470 {lab=N0}
-C {lab_pin.sym} 220 470 0 0 {name=l65 lab=N0}
-N 220 550 220 570 {lab=VSS}
-C {lab_pin.sym} 220 570 0 0 {name=l66 lab=VSS}
-C {capa.sym} 520 520 0 0 {name=CWIREP1 m=1 value=10f}
-N 520 490 520 470 {lab=P1}
-C {lab_pin.sym} 520 470 0 0 {name=l67 lab=P1}
-N 520 550 520 570 {lab=VSS}
-C {lab_pin.sym} 520 570 0 0 {name=l68 lab=VSS}
-C {capa.sym} 640 520 0 0 {name=CWIREN1 m=1 value=10f}
-N 640 490 640 470 {lab=N1}
-C {lab_pin.sym} 640 470 0 0 {name=l69 lab=N1}
-N 640 550 640 570 {lab=VSS}
-C {lab_pin.sym} 640 570 0 0 {name=l70 lab=VSS}
-C {capa.sym} 940 520 0 0 {name=CWIREP2 m=1 value=10f}
-N 940 490 940 470 {lab=P2}
-C {lab_pin.sym} 940 470 0 0 {name=l71 lab=P2}
-N 940 550 940 570 {lab=VSS}
-C {lab_pin.sym} 940 570 0 0 {name=l72 lab=VSS}
-C {capa.sym} 1060 520 0 0 {name=CWIREN2 m=1 value=10f}
-N 1060 490 1060 470 {lab=N2}
-C {lab_pin.sym} 1060 470 0 0 {name=l73 lab=N2}
-N 1060 550 1060 570 {lab=VSS}
-C {lab_pin.sym} 1060 570 0 0 {name=l74 lab=VSS}
-C {capa.sym} 1360 520 0 0 {name=CWIREP3 m=1 value=10f}
-N 1360 490 1360 470 {lab=P3}
-C {lab_pin.sym} 1360 470 0 0 {name=l75 lab=P3}
-N 1360 550 1360 570 {lab=VSS}
-C {lab_pin.sym} 1360 570 0 0 {name=l76 lab=VSS}
-C {capa.sym} 1480 520 0 0 {name=CWIREN3 m=1 value=10f}
-N 1480 490 1480 470 {lab=N3}
-C {lab_pin.sym} 1480 470 0 0 {name=l77 lab=N3}
-N 1480 550 1480 570 {lab=VSS}
-C {lab_pin.sym} 1480 570 0 0 {name=l78 lab=VSS}
-C {capa.sym} -100 520 0 0 {name=CWIREVBN m=1 value=30f}
-N -100 490 -100 470 {lab=VBN}
-C {lab_pin.sym} -100 470 0 0 {name=l79 lab=VBN}
-N -100 550 -100 570 {lab=VSS}
-C {lab_pin.sym} -100 570 0 0 {name=l80 lab=VSS}
-C {capa.sym} 0 520 0 0 {name=CWIREVBP m=1 value=30f}
-N 0 490 0 470 {lab=VBP}
-C {lab_pin.sym} 0 470 0 0 {name=l81 lab=VBP}
-N 0 550 0 570 {lab=VSS}
-C {lab_pin.sym} 0 570 0 0 {name=l82 lab=VSS}
-T {wire estimates until the ring is drawn; the nodes carry no
-MIM load, so their capacitance follows the devices' corners only} -140 600 0 0 0.2 0.2 {}
 C {opin.sym} 1680 -160 0 0 {name=p1 lab=P0}
 C {opin.sym} 1680 -130 0 0 {name=p2 lab=P1}
 C {opin.sym} 1680 -100 0 0 {name=p3 lab=P2}

@@ -31,8 +31,8 @@ less than 40 ns, so a tile can stop its clock whenever it idles.
 
 ## Results
 
-Figures from `signoff sim` runs of every bench on 2026-12-25, on the schematic netlists. The bias block has
-since been drawn (doc/design.rst, Bias layout), and the ring is not drawn yet. Corners are tt (1.80 V, 27 C),
+Figures from `signoff sim` runs of every bench on 2026-12-25, on the schematic netlists. The ring and the bias
+have since been drawn (doc/design.rst, Ring layout and Bias layout). Corners are tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Most runs were made before two
 late changes: the OTA's header went from 32/0.15 to 48/0.5 um (off current at ff_hot 2.871 to 1.726 uA, off
 bench rerun), and the internal clock's series PMOS pair went from
@@ -86,6 +86,22 @@ corners have no figure outside the CI run yet. A low-threshold or native
 device counts as blocking when more than 0.1 V stands between its drain and source with EN low. The locked row
 says half the supply, and we hold the design to the stricter rule because a low-threshold pass device with about
 0.2 V across it leaks into its resistor.
+
+The ring is now drawn in Magic (layout/chrys_ring.tcl, described in doc/design.rst), and
+`signoff run signoff/chrys_ring.toml` passes DRC, LVS and the ring's own frequency row. Its extracted wiring
+adds 32 to 33 fF to each ring node, where the schematic had carried 10 fF as an estimate, and the span ends move
+as below, with the ring extracted and every other block on its schematic. The fast end at ss and 85 C keeps 2%
+over its limit. On the extracted ring `signoff` voids the span bench's runs, because it does not rename the
+deck's probes on the ring's tails for a cell inside the top level (signoff/pending). The tt figures are read from
+those runs' logs, and a copy of benches/span.sp that names the tails xstageN_tail gives the same ones and those
+at ss_cold.
+
+| Span end (MHz, -40 / 85 C) | schematic | extracted ring |
+|---|---|---|
+| slow end, tt | 173.5 / 201.8 | 154.3 / 181.6 |
+| fast end, tt | 698.4 / 646.3 | 622.9 / 583.7 |
+| slow end, ss_cold | 157.6 / 169.4 | 135.3 / 147.8 |
+| fast end, ss_cold | 619.6 / 573.7 | 544.3 / 510.9 |
 
 ## Commands
 
