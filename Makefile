@@ -9,7 +9,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout images sim test check crossings ramp mismatch clean
+.PHONY: all netlist layout merged images sim test check crossings ramp mismatch clean
 
 all: netlist
 
@@ -35,13 +35,23 @@ images: $(patsubst build/layout/%.gds,doc/%_layout.png,$(GDS))
 doc/%_layout.png: build/layout/%.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
 
+# Magic's extraction through signoff, with each transistor's fingers merged into one device
+MERGED := $(patsubst build/layout/%.gds,build/merged/%.spice,$(GDS))
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds pex/fingers.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { tail -n 20 build/merged/$*.log; exit 1; }
+	tclsh pex/fingers.tcl build/extracted/$*.spice $@
+
 sim: netlist
 	signoff sim signoff/chrys.toml top --corner tt
 
 test:
 	tclsh tests/all.tcl
 
-check: netlist layout test
+check: netlist layout merged test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; exit $$status
 

@@ -137,6 +137,14 @@ the deck instantiates itself, so ngspice stopped with "no such vector". Each sta
 port (TAIL), and the ring names the four nets TAIL0 to TAIL3, which keep their names in the extracted netlist
 (`signoff extract signoff/chrys_ring.toml chrys_ring`). The bias names its replicas' tails REPTAIL and VBPTAIL.
 
+**Benches three times slower on the extracted blocks.** Magic extracts every finger of a transistor as a
+device of its own: 342 devices in the ring against 46 in its schematic, and 446 in the bias. The span bench at tt
+took 732 s a run with both blocks extracted against 244 s on the schematics. The whole-circuit benches now
+simulate Magic's extraction with each device's fingers merged back (pex/fingers.tcl, shorted dummies left out,
+junction areas summed per net), set as the cells' `extracted` netlists. The span bench at tt then gave 154.06 and
+181.43 MHz at the slow end and 620.81 and 580.90 MHz at the fast end (-40 and 85 C), against 154.03, 181.42,
+620.59 and 580.83 MHz on Magic's own netlist, in 4.6 minutes for both runs side by side.
+
 **pm bench timed out at ss_cold.** The small-signal runs start from an operating point with EN high and the
 ring running. At ss_cold and the fast end, with the filter bypassed, gmin and source stepping failed and the
 transient operating point did not finish in 30 minutes (CI run of commit ad1f082), so the margin rows there gave
