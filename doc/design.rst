@@ -55,6 +55,10 @@ device and R_C, inside A2's loop, so when EN is low it holds off the supply whil
 device with nothing across it. The OTA of the replica loop then makes the switched replica's low level equal VCI,
 so each load device of a switched stage carries ten times I_C (the pass device is one of the load's ten fingers).
 R_C is 18.5 kOhm, which gives 540 uA a load device for each volt of control at tt and 27 C.
+CC (about 1.2 pF from VCI to VDD) sets A2's dominant pole, and RZ (1 kOhm of res_high_po) in series with it
+adds a zero near 130 MHz. Without RZ the drawn bias left A2 40.8 degrees at ss_cold, because the layout's
+wiring moved the loop's second pole down. With it the worst margin is 61 to 67 degrees at the three corners (pm
+bench).
 
 With the current set, the frequency at a fixed control depends on R_C (about 14% at its corners), the node
 capacitance and the load devices through the swing D_int = VDD - VCI, instead of on the load's threshold. The
@@ -328,6 +332,13 @@ the chain from the top plates. In the filter's channel BYPB is the top track, wh
 BYP the bottom one, where the NMOS taps' gates land, so no bypass gate stub crosses VBNR or VBPR. The NMOS taps
 hang from the channel side of their tall row, which keeps their stubs a few um long; hung from the rail, their
 BYP and VBPR stubs ran side by side for 100 um and coupled 11 fF.
+
+The whole-circuit benches simulate Magic's extraction of the ring and the bias with each transistor's fingers
+merged back into one device (pex/fingers.tcl, set as each cell's ``extracted`` netlist). Magic writes every
+finger as a device of its own, 342 in the ring against 46 in its schematic, and the benches then ran three times
+slower. The merge sums each net's junction areas, writes the device as the schematic does (total width and nf),
+and leaves out the shorted dummies, whose terminals all sit on one rail. On the span bench at tt the merged and
+Magic's own netlists agree within 0.04% (doc/failures.rst).
 
 ``signoff run signoff/chrys_bias.toml`` passes DRC (KLayout and Magic) and LVS, and its one row, V(VR) against
 V(VCTRL) at 0.375 V with the bias block alone, reads 8.2 to 10.8 mV against at most 15. The extracted netlist

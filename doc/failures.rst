@@ -155,6 +155,28 @@ operating point finishes in seconds. The pm bench then ran at ss_cold in 2 minut
 75.3 degrees for the replica loop at 400 MHz, A2, the slow and the fast end), and at tt gave the same 76.9 degrees
 as before.
 
+Drawn ring and bias
+-------------------
+
+These runs simulate Magic's extraction of both blocks with their fingers merged (pex/fingers.tcl), every other
+block on its schematic.
+
+**A2's phase margin 40.8 degrees at ss_cold.** The layout's wiring on VCI and A2's inner nodes moved the
+V-to-I loop's second pole down, and at the fast end the margin fell from 56.1 to 40.8 degrees (pm bench,
+ss_cold). The crossing corners had already shown the same loop at 40.2 degrees at sf and 43.6 at fs on the
+schematic (make crossings). RZ, 1 kOhm of res_high_po (1 x 3 um) in series with CC, puts a zero near 130 MHz.
+The margin at ss_cold is now 66.7 degrees (pm bench), and a scratch copy of the schematic gave 80.7 degrees at
+sf with 1 kOhm and 72.0 with 0.5 kOhm. On the schematic the zero made settling at ff_hot 6 ns slower (top
+bench, scratch copy: 50.5 ns against 44.3), which is the price of the margin.
+
+**Settling and power after extraction (open).** The ring's nodes carry 32 to 33 fF of wiring where the
+schematic estimated 10 fF, so 400 MHz at tt needs V(VCTRL) = 0.362 V against 0.310 V, and the extracted circuit
+draws 6.437 mW at tt against 5.904 on the schematic (top bench, before RZ). The period also settles later: 52.4
+ns at tt and 65.2 ns at ss_cold against 33.1 and 40.2, with VBN settled after 45.0 ns against 29.3 and a period
+step of 1.03% when FILT rises against 0.15%. The step's cause is not found yet. The parasitic capacitance of
+the filter chains and of the wiring on VBN while the filter is bypassed is the first suspect, because the OTA
+slews all of it. The settle, settle_slow, settle_fast and power rows stay open with these figures.
+
 Converter and driver
 --------------------
 

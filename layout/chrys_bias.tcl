@@ -296,6 +296,7 @@ set rows(N4) {
     {mos MTGN_1 nfet_01v8_lvt 2 0.15 1 VBP BYP VBPR top}
     {mos MTGN_2 nfet_01v8_lvt 2 0.15 1 VBP BYP VBPR top}
     {chain RC 2 57.5 2 {0 VR 2 VSS}}
+    {chain RZ 1 1.5 2 {0 VCI 2 VCIZ}}
 }
 
 # channels, tracks from top to bottom
@@ -303,7 +304,7 @@ set channels(C1) {EN ENB FILT BYP BYPB IOTA NB PD VCI PX VR CSA CSB VDD DA DB VC
 set channels(C2) {EN ENB FILT BYP NANDX BYPB NB CSA CSB PD XA DA DB XB VCI}
 set channels(C3) {EN ENB OTAH OM OA OB VBN CSO CSP NB VCI SENSE}
 set channels(C4) {EN VBP REP REPX VBPX VDD VSS TAILR TAILV VBN}
-set channels(C5) {BYPB VDD VBNR VSS VBPR VCI VR VBN FN1 FN2 FN3 FN4 FN5 VBP FP1 FP2 FP3 FP4 FP5 BYP}
+set channels(C5) {BYPB VDD VBNR VSS VBPR VCI VCIZ VR VBN FN1 FN2 FN3 FN4 FN5 VBP FP1 FP2 FP3 FP4 FP5 BYP}
 
 # Floor plan from the top: a flipped row hangs below its rail and faces the channel under it.
 set plan {
@@ -623,7 +624,7 @@ proc track_y {channel net} {
 # top heads. Top plates reach their tracks on metal4 and bottom plates reach VSS on the row's
 # rail or VDD on its track in metal3. Each bottom plate is a supply, so it shields the chain.
 set capacitors {
-    {CC 24 24 VCI VDD RFN 0.5 1.5}
+    {CC 24 24 VCIZ VDD RFN 0.5 1.5}
     {CVBN 22 22 VBN VSS RFN 25.5 29}
     {CVBPR 16 16 VBPR VDD RFP 0.5 1.5}
     {CBYP 10 10 BYP VSS RFP 20 1.5}

@@ -244,17 +244,23 @@ N 3020 -290 3020 -40 {lab=VCI}
 N 2820 -40 3020 -40 {lab=VCI}
 N 3020 -40 3160 -40 {lab=VCI}
 N 3160 -400 3160 -230 {lab=VDD}
-N 3160 -170 3160 -40 {lab=VCI}
+N 3160 -170 3160 -140 {lab=VCIZ}
+N 3160 -80 3160 -40 {lab=VCI}
 N 3160 -40 3220 -40 {lab=VCI}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -320 0 0 {name=MPO W=96 L=1 nf=16 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -320 0 0 {name=MOFFVCI W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2)*W/nf*0.29'" as="'int((nf+2)/2)*W/nf*0.29'" pd="'2*int((nf+1)/2)*(W/nf+0.29)'" ps="'2*int((nf+2)/2)*(W/nf+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 -200 2 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3160 -110 0 0 {name=RZ W=1 L=3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3140 -110 0 0 {name=lrz lab=VSS}
+C {lab_pin.sym} 3160 -155 0 1 {name=lrz2 lab=VCIZ}
 C {lab_pin.sym} 2780 -320 0 0 {name=l32 lab=PD}
 C {lab_pin.sym} 2980 -320 0 0 {name=l33 lab=EN}
 C {lab_pin.sym} 3220 -40 0 1 {name=l34 lab=VCI}
 T {MPD (48/1) and MPO (96/1) run at low overdrive, so VCI can rise to about
 0.3 V under VDD at the slow end (ff, 85 C). The long L helps matching.
-CC (24 x 24 MIM, about 1.2 pF to VDD) sets the dominant pole of the loop} 2060 -560 0 0 0.2 0.2 {}
+CC (24 x 24 MIM, about 1.2 pF to VDD) sets the dominant pole of the loop.
+RZ (1 x 3 um, about 1 kOhm) adds a zero near 130 MHz, for 50 deg at sf, fs
+and ss_cold once the layout's wiring is on VCI} 2060 -560 0 0 0.2 0.2 {}
 
 N 3520 -400 3520 -350 {lab=VDD}
 N 3520 -350 3520 -320 {lab=VDD}
