@@ -51,7 +51,9 @@ proc merge {lines} {
             if {![regexp {^(\w+)=(\S+)$} $field -> key value]} {
                 error "unparsed parameter '$field' in: $line"
             }
-            dict set params [string tolower $key] [scale $value]
+            set key [string tolower $key]
+            if {$key ni {ad as pd ps w l}} {error "parameter '$key' is not merged, in: $line"}
+            dict set params $key [scale $value]
         }
         foreach key {w l} {
             if {![dict exists $params $key]} {error "no $key in: $line"}
@@ -76,6 +78,7 @@ proc merge {lines} {
         }
         dict set groups $key $group
     }
+    if {[llength $order] > 0} {error "devices after the last .ends"}
     return $out
 }
 
