@@ -177,6 +177,11 @@ step of 1.03% when FILT rises against 0.15%. The step's cause is not found yet. 
 the filter chains and of the wiring on VBN while the filter is bypassed is the first suspect, because the OTA
 slews all of it. The settle, settle_slow, settle_fast and power rows stay open with these figures.
 
+**No GATE after a 1 us supply ramp at ss, -40 C with low R and C (open).** With EN high while VDD ramps to
+1.62 V in 1 us, GATE and FILT never rose within the run (startup bench, make crossings on the drawn circuit),
+although both span ends started normally from EN at the same corner. The supply detector or the sequencer's
+clear is the first suspect, since the detector releases closest to 1.62 V at ss and -40 C. Not yet analysed.
+
 Converter and driver
 --------------------
 

@@ -84,11 +84,16 @@ as blocking when more than 0.1 V stands between its drain and source with EN low
 supply, and we hold the design to the stricter rule because a low-threshold pass device with about 0.2 V across it
 leaks into its resistor.
 
-`make crossings` ran once before the ring was drawn (the runs at ss_cold_lowrc before the converter's tails were
-doubled). It found two faults, both mended since: the converter stopped at 750 MHz at ss, -40 C with low R and C,
-and A2 had 40.2 and 43.6 degrees at sf and fs. Every other crossing row was met there except settle_slow (90 to
-155 ns), and off_lowvt counted 22 devices at ss, -40 C, where leakage is too small to pull the inner nodes to a
-rail (the row is bounded at ff_hot, where it reads 0). The crossings have not been rerun on the drawn circuit.
+`make crossings` first ran before the ring was drawn and found two faults, both mended since: the converter
+stopped at 750 MHz at ss, -40 C with low R and C (its tails now carry twice the current), and A2 had 40.2 and
+43.6 degrees at sf and fs (RZ). A second pass on the drawn circuit (2026-12-25, stopped before span and startup
+at fs and startup at sf had finished) met every freq, phase-margin and off row it ran: A2 has 61.9 to 68.0
+degrees, the slow end reaches at most 239.6 MHz (ff, 85 C, 1.62 V) and the fast end at least 536.3 MHz (sf, 85 C).
+It missed settle_slow at ff_hot_lowv and ff_hot_highrc (119.4 and 131.6 ns) and settle_fast at ff_hot_lowv
+(42.9 ns), which the settle rows already hold open. At ss, -40 C with low R and C the 1 us supply ramp with EN
+high never released GATE or FILT, although both span ends started from EN, so that corner's startup rows gave no
+value. off_lowvt counted 22 devices there, where leakage is too small to pull the inner nodes to a rail (the row
+is bounded at ff_hot, where it reads 0).
 
 ## Commands
 
