@@ -9,7 +9,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout merged images sim test check crossings ramp mismatch clean
+.PHONY: all design netlist layout merged images sim test check crossings ramp mismatch clean
 
 all: netlist
 
@@ -45,13 +45,16 @@ build/merged/%.spice: build/layout/%.gds pex/fingers.tcl $(NETLISTS)
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { tail -n 20 build/merged/$*.log; exit 1; }
 	tclsh pex/fingers.tcl build/extracted/$*.spice $@
 
-sim: netlist
+# what every whole-circuit bench reads: the schematics and the drawn blocks' merged extraction
+design: netlist layout merged
+
+sim: design
 	signoff sim signoff/chrys.toml top --corner tt
 
 test:
 	tclsh tests/all.tcl
 
-check: netlist layout merged test
+check: design test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; exit $$status
 
@@ -61,26 +64,26 @@ CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowv ff_hot_highrc sf fs
 CROSSING_BENCHES := span pm startup off
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-crossings: netlist
+crossings: design
 	@rm -f build/crossings/failed
 	@$(MAKE) --no-print-directory -k $(CROSSING_RUNS); \
 	if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
 
-build/crossings/%.log: netlist
+build/crossings/%.log: design
 	@mkdir -p $(@D)
 	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
 	signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 \
 	|| echo "$$bench at $$corner" >> build/crossings/failed; tail -n 4 $@
 
 # a 100 us supply ramp with EN high, at tt; about five hours of ngspice (a 2 us ramp took 7 minutes)
-ramp: netlist
+ramp: design
 	@mkdir -p build/ramp
 	signoff sim benches/crossings.toml ramp --corner tt -j 1 --out build/ramp/run > build/ramp/log 2>&1; status=$$?; \
 	tail -n 3 build/ramp/log; exit $$status
 
 MISMATCH_SAMPLES := 200
 
-mismatch: netlist
+mismatch: design
 	@mkdir -p build/mismatch
 	signoff sim signoff/chrys.toml duty span --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch/runs \
 	  > build/mismatch/log 2>&1; status=$$?; grep '^row' build/mismatch/log; exit $$status
