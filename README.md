@@ -37,19 +37,19 @@ row on the block alone), and every whole-circuit bench simulates their extractio
 merged back into one device. The other blocks run on their schematics. Corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
-The figures below come from `signoff sim` runs of single benches on 2026-12-25 on the drawn circuit. The pm, top
-and ff_hot startup runs include RZ, the resistor in series with A2's capacitor. The span, stop, off and pn runs
-and the ss_cold startup run were made just before RZ went in, which changes no DC figure. The 20-sample duty run
-was made with the bias drawn and the ring on its schematic. Rows that are not met stand in signoff/pending.
+The figures below come from the CI run of commit 9d8d75d (`.ci/run` on a clean clone, 2026-12-25) for the
+span, startup, top and duty benches, and from `signoff sim` runs of single benches on the drawn circuit for the
+rest. The pm runs include RZ, the resistor in series with A2's capacitor. The stop, off and pn runs were made
+just before RZ went in. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| freq_slow (MHz, -40 / 85 C) | at most 300 | 154.1 / 181.4 | 138.7 / 151.8 | | met where run |
-| freq_fast (MHz, -40 / 85 C) | at least 500 | 620.8 / 580.9 | 549.4 / 512.5 | | met where run |
-| startup (ns) | at most 100 | | 54.0 | 23.7 | met |
+| freq_slow (MHz, -40 / 85 C) | at most 300 | 154.1 / 181.4 | 138.7 / 151.8 | 180.4 / 226.2 | met |
+| freq_fast (MHz, -40 / 85 C) | at least 500 | 620.8 / 580.9 | 549.3 / 512.5 | 717.2 / 666.3 | met |
+| startup (ns) | at most 100 | 29.5 | 53.3 | 23.7 | met |
 | settle at 400 MHz (ns) | at most 40 | 10.9 | 51.6 | 54.2 | missed |
 | duty at 400 MHz (%) | 45 to 55 | 50.98 | 51.94 | 49.40 | met |
-| duty, 20 mismatch samples (%) | 45 to 55 | 47.83 to 53.33 | | | met |
+| duty, 20 mismatch samples (%) | 45 to 55 | 48.10 to 52.48 | | | met |
 | power at 400 MHz (mW) | at most 6 | 6.437 | | | missed |
 | CLK swing (% of VDD) | at least 90 | 100 | 100 | 100 | met |
 | replica loop phase margin (deg) | at least 50 | 77.2 | 77.7 | 68.4 | met |
@@ -66,8 +66,8 @@ Rows of our own hold the span ends, the second loop, the gear shift and the stop
 |---|---|---|---|---|
 | phase margin of the replica loop at the slow / fast end (deg) | at least 50 | 75.8 / 77.2 | 82.8 / 73.7 | 64.6 / 70.3 |
 | phase margin of the V-to-I loop, worst (deg) | at least 50 | 62.7 | 66.7 | 61.1 |
-| settling at the slow / fast span end (ns) | at most 40 | | 154.5 / 67.2 | 109.6 / 35.5 |
-| duty at the slow / fast span end (%) | 45 to 55 | | 51.2 / 52.5 | 49.6 / 49.1 |
+| settling at the slow / fast span end (ns) | at most 40 | 113.6 / 42.9 | 147.7 / 54.2 | 109.6 / 35.5 |
+| duty at the slow / fast span end (%) | 45 to 55 | 51.2 / 51.0 | 51.2 / 52.6 | 49.6 / 49.1 |
 | largest excursion past a rail from EN (mV) | at most 300 | 77 | 154 | 159 |
 | READY after the last period outside 1% (ns) | at least 0 | 71.0 | 54.3 | 35.8 |
 | last CLK high pulse when EN falls (ns) | at least 1.125 | 1.28 | | |
