@@ -182,6 +182,10 @@ slews all of it. The settle, settle_slow, settle_fast and power rows stay open w
 although both span ends started normally from EN at the same corner. The supply detector or the sequencer's
 clear is the first suspect, since the detector releases closest to 1.62 V at ss and -40 C. Not yet analysed.
 
+**Two new misses in the CI run of 9d8d75d (open).** The stop bench saw a 0.097 ns CLK pulse when EN fell at
+ff_hot, against at least 1.125 ns. The pn bench stopped at tt, because the copy that takes the test charge had
+drifted 0.22 V from its twin before the kick. Neither has been analysed yet.
+
 Converter and driver
 --------------------
 
