@@ -33,8 +33,8 @@ less than 40 ns, so a tile can stop its clock whenever it idles.
 
 The ring and the bias are drawn in Magic (layout/chrys_ring.tcl and layout/chrys_bias.tcl, doc/design.rst). Each has
 a configuration of its own (signoff/chrys_ring.toml and signoff/chrys_bias.toml, each with one row on the block
-alone). `signoff run` of the bias passed DRC and LVS after its last change. That of the ring passed before its
-stages got their TAIL port, and `signoff extract` still matched the ring after it.
+alone). Both passed `signoff run` (DRC, LVS, pex and
+their rows, and the ring's layout fault caught) in the CI run of 9d8d75d.
 Every whole-circuit bench simulates their extraction, with each transistor's fingers merged back into one
 device. The other blocks run on their schematics. Corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
