@@ -1,7 +1,7 @@
 CHRYS duty cycle at 400 MHz on one mismatch sample
 .include ../spice/chrys.spice
 
-.param vctl=0.30
+.param vctl=0.36
 .csparam vctl={vctl}
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
@@ -30,21 +30,32 @@ CREADY READY 0 5f
 .control
 set num_threads=1
 let target = 400e6
-let gain = 0.7e9
+let gain = 0.78e9
 let vnow = vctl
 let vprev = 0
 let fprev = 0
 let step = 0
+let fnow = 0
+let duty_pct = 0
 
 save v(clk) v(en)
 
-* three-step search on V(VCTRL)
-while step < 3
+* secant search on V(VCTRL), up to four runs; each run also reads one CLK cycle after 75 ns,
+* with the filter engaged, and the search stops within 0.5% of 400 MHz
+while step < 4
   alter @vcs[dc] = vnow
-  tran 20p 70n
-  meas tran ta when v(clk)=$&vhalf rise=1 td=35n
-  meas tran tb when v(clk)=$&vhalf rise=7 td=35n
+  tran 20p 85n
+  meas tran ta when v(clk)=$&vhalf rise=1 td=57n
+  meas tran tb when v(clk)=$&vhalf rise=7 td=57n
   let fnow = 6/(tb - ta)
+  meas tran trise when v(clk)=$&vhalf rise=1 td=75n
+  meas tran tfall when v(clk)=$&vhalf fall=1 td=$&trise
+  meas tran tnext when v(clk)=$&vhalf rise=1 td=$&tfall
+  let duty_pct = 100*(tfall - trise)/(tnext - trise)
+  echo "search: V(VCTRL) = $&vnow f = $&fnow duty = $&duty_pct"
+  if abs(fnow - target) < 0.005*target
+    break
+  end
   if step > 0
     if abs(vnow - vprev) > 2e-3
       let gain = (fnow - fprev)/(vnow - vprev)
@@ -53,17 +64,14 @@ while step < 3
   let vprev = vnow
   let fprev = fnow
   let vnow = vnow + (target - fnow)/gain
-  echo "search: V(VCTRL) = $&vprev f = $&fnow"
   let step = step + 1
 end
 
-alter @vcs[dc] = vnow
-tran 20p 85n
-meas tran trise when v(clk)=$&vhalf rise=1 td=75n
-meas tran tfall when v(clk)=$&vhalf fall=1 td=$&trise
-meas tran tnext when v(clk)=$&vhalf rise=1 td=$&tfall
-let duty_pct = 100*(tfall - trise)/(tnext - trise)
-let freq_mhz = 1e-6/(tnext - trise)
+if abs(fnow - target) > 0.01*target
+  echo "error: the search ended at $&fnow Hz, more than 1% from 400 MHz"
+  quit 1
+end
+let freq_mhz = fnow*1e-6
 echo "freq_mhz = $&freq_mhz"
 echo "duty_pct = $&duty_pct"
 .endc

@@ -33,33 +33,38 @@ let a2_tail_vds_min_v = 10
 let ota_tail_vds_min_v = 10
 
 foreach end 0 1
+  * Each end is read over a window well after its slowest settling seen so far (about 150 ns at the slow end
+  * at ss, -40 C, and 55 ns at the fast end), long enough for five periods.
   if $end = 0
     alterparam vset=vslow
+    let tfrom = 200n
+    let tstop = 250n
   else
     alterparam vset=vfast
+    let tfrom = 120n
+    let tstop = 140n
   end
   reset
-  tran 20p 300n
+  tran 20p $&tstop
 
-  * The slow end at ss, -40 C engages the filter after about 140 ns. A measure that finds nothing keeps its
-  * old value, so each starts from -1.
+  * A measure that finds nothing keeps its old value, so each starts from -1.
   let tfilt = -1
   let first = -1
   let last = -1
   meas tran tfilt when v(xchip.filt)=0.5*v(vdd) rise=1
-  meas tran first when v(xchip.p3)=v(xchip.n3) rise=1 td=200n
-  meas tran last when v(xchip.p3)=v(xchip.n3) rise=6 td=200n
+  meas tran first when v(xchip.p3)=v(xchip.n3) rise=1 td=$&tfrom
+  meas tran last when v(xchip.p3)=v(xchip.n3) rise=6 td=$&tfrom
   let running = 1
   if last < 0
     let running = 0
-    echo "the ring does not oscillate from 200 to 300 ns"
+    echo "the ring does not oscillate in the window from $&tfrom s"
   else
     if tfilt < 0
       echo "error: FILT never rose"
       quit 1
     end
-    if tfilt > 200n
-      echo "error: FILT rose at $&tfilt, after the measuring window"
+    if tfilt > tfrom
+      echo "error: FILT rose at $&tfilt, after the measuring window's start"
       quit 1
     end
   end
@@ -67,26 +72,26 @@ foreach end 0 1
   if running = 1
     let f_mhz = 5/(last-first)/1e6
   end
-  meas tran supply avg v(vdd) from=200n to=300n
-  meas tran vci avg v(xchip.xbias.vci) from=200n to=300n
-  meas tran low min v(xchip.p0) from=200n to=300n
+  meas tran supply avg v(vdd) from=$&tfrom to=$&tstop
+  meas tran vci avg v(xchip.xbias.vci) from=$&tfrom to=$&tstop
+  meas tran low min v(xchip.p0) from=$&tfrom to=$&tstop
   let dint_v = supply - vci
   let low_mv = 1000*(low - vci)
 
   * ring tails at the crossing, and the amplifiers' tails
-  meas tran tail0 min v(xchip.xring.tail0) from=200n to=300n
-  meas tran tail1 min v(xchip.xring.tail1) from=200n to=300n
-  meas tran tail2 min v(xchip.xring.tail2) from=200n to=300n
-  meas tran tail3 min v(xchip.xring.tail3) from=200n to=300n
+  meas tran tail0 min v(xchip.xring.tail0) from=$&tfrom to=$&tstop
+  meas tran tail1 min v(xchip.xring.tail1) from=$&tfrom to=$&tstop
+  meas tran tail2 min v(xchip.xring.tail2) from=$&tfrom to=$&tstop
+  meas tran tail3 min v(xchip.xring.tail3) from=$&tfrom to=$&tstop
   foreach stage tail0 tail1 tail2 tail3
     if $stage < tail_vds_min_v
       let tail_vds_min_v = $stage
     end
   end
-  meas tran csa avg v(xchip.xbias.csa) from=200n to=300n
-  meas tran csb avg v(xchip.xbias.csb) from=200n to=300n
-  meas tran cso avg v(xchip.xbias.cso) from=200n to=300n
-  meas tran csp avg v(xchip.xbias.csp) from=200n to=300n
+  meas tran csa avg v(xchip.xbias.csa) from=$&tfrom to=$&tstop
+  meas tran csb avg v(xchip.xbias.csb) from=$&tfrom to=$&tstop
+  meas tran cso avg v(xchip.xbias.cso) from=$&tfrom to=$&tstop
+  meas tran csp avg v(xchip.xbias.csp) from=$&tfrom to=$&tstop
   foreach node csa csb
     if supply - $node < a2_tail_vds_min_v
       let a2_tail_vds_min_v = supply - $node

@@ -38,6 +38,10 @@ let run = 0
 let control = vector(2)
 let control[0] = vslow
 let control[1] = vfast
+* the slow end settles in up to 150 ns, the fast end in up to 55 ns, and each needs 20 periods after it
+let tstop = vector(2)
+let tstop[0] = 350n
+let tstop[1] = 200n
 let fend = vector(2)
 let duty = vector(2)
 let settle = vector(2)
@@ -54,7 +58,8 @@ save v(clk) v(en) v(vdd) v(xchip.filt) v(xchip.gate)
 while run < 2
   let vset = control[run]
   alter @vcs[pwl] = [ 0 $&vset 1 $&vset ]
-  tran 20p 400n
+  let tend = tstop[run]
+  tran 20p $&tend
   meas tran tenable when v(en)=$&vhalf rise=1
   * a clock that never starts counts as one second
   let tcycle = 1
@@ -109,7 +114,8 @@ alter @vcs[pwl] = [ 0 0 $&tcontrol $&vslow 1 $&vslow ]
 alter @venb[pwl] = [ 0 0 1 0 ]
 alter @vdd[pwl] = [ 0 0 1e-6 $&vsupply ]
 alter @vaux[pwl] = [ 0 0 1e-6 $&vsupply ]
-tran 20p 1.1u
+* a start-up time needs no fine period, so the ramp run takes steps of up to 50 ps
+tran 20p 1.1u 0 50p
 let tcycle = 1
 meas tran thigh when v(clk)=$&vhigh rise=1 td=1e-6
 meas tran tlow when v(clk)=$&vlow fall=1 td=$&thigh

@@ -1,7 +1,7 @@
 CHRYS at 400 MHz: settling from EN, duty cycle, power, swing, the filter step and rail excursions
 .include ../spice/chrys.spice
 
-.param vctl=0.30
+.param vctl=0.36
 .csparam vctl={vctl}
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
@@ -35,7 +35,7 @@ set railnodes = ( en iref vctrl clk ready xchip.enl xchip.iota xchip.id2s xchip.
 
 * search state lives in the constants plot
 let target = 400e6
-let gain = 0.7e9
+let gain = 0.78e9
 let vnow = vctl
 let vprev = 0
 let fprev = 0
@@ -45,7 +45,7 @@ let edges = vector(400)
 
 save v(clk) v(en) v(vctrl) v(ready) v(xchip.filt) v(xchip.vbnr) i(vdd)
 
-* secant search on V(VCTRL), timed after FILT so the filter is engaged
+* secant search on V(VCTRL), timed after FILT so the filter is engaged, to within 0.2% of 400 MHz
 while step < 5
   alter @vcs[dc] = vnow
   tran 20p 150n
@@ -55,6 +55,10 @@ while step < 5
   meas tran ta when v(clk)=$&vhalf rise=1 td=$&tfrom
   meas tran tb when v(clk)=$&vhalf rise=9 td=$&tfrom
   let fnow = 8/(tb - ta)
+  echo "search: V(VCTRL) = $&vnow f = $&fnow gain = $&gain"
+  if abs(fnow - target) < 0.002*target
+    break
+  end
   if step > 0
     if abs(vnow - vprev) > 2e-3
       let gain = (fnow - fprev)/(vnow - vprev)
@@ -69,7 +73,6 @@ while step < 5
   if vnow < 0
     let vnow = 0
   end
-  echo "search: V(VCTRL) = $&vprev f = $&fnow gain = $&gain"
   let step = step + 1
 end
 
