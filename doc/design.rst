@@ -139,40 +139,34 @@ four-bit ripple counter whose second bit is set while cleared, so it stands at 2
 only the two clear flops still see ICLK.
 
 The supply detector clears the sequencer during a supply ramp with EN high, where ENL alone would let it count
-at a supply too low for the loops. A standard-threshold NMOS (W = 1 um, L = 4 um) looks at a poly divider at 0.66
+at a supply too low for the loops. A standard-threshold NMOS (W = 1.2 um, L = 4 um) looks at a poly divider at 0.66
 of VDD and pulls its drain resistor down once VDD is high enough. A PMOS across part of the divider adds about 45 mV
 of hysteresis after release. MIM capacitors divide like the resistors, so the divider is right as soon as EN rises
 and on a fast ramp. The detector's own supply switch opens while EN is low, so it draws nothing then.
 
-.. list-table::
+The release point follows the NMOS threshold and the poly resistors, so it spreads 0.3 V over the corners and the
+crossings. The NMOS is sized so that the worst of them, ss at -40 C with low R and C, still releases 0.12 V
+below 1.62 V.
+
+.. list-table:: Release of the detector, sequencer alone, VDD swept slowly with EN high
    :header-rows: 1
 
-   * - Detector figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - release on a 20 us ramp, sequencer alone (V)
-     - 1.47
-     - 1.52
+   * - Corner
+     - Release (V)
+   * - tt
+     - 1.38
+   * - ss_cold
      - 1.43
-   * - release on a 1 us ramp (V)
-     - 1.48
-     - 1.55
-     - 1.44
-   * - clear again on the way down (V)
-     - 1.43
-     - 1.46
-     - 1.39
-   * - release after EN rises at full supply (ns)
-     - 0.12
-     - 0.15
-     - 0.10
+   * - ff_hot
+     - 1.30
+   * - ss, -40 C, low R and C
+     - 1.50
+   * - ff, 85 C, high R and C
+     - 1.20
 
-The release stays within 1.43 to 1.52 V at ss and ff at both -40 and 85 C as well, above the supply at which the
-loops start to work (about 1.3 V) and below 1.62 V.
-
-The detector figures come from scratch runs of the sequencer and converter on the first cut's ring and bias;
-they were not repeated on the present bias.
+These are DC sweeps of a scratch deck holding only the sequencer. On the whole circuit with a 1 us ramp at ss,
+-40 C with low R and C, GATE rose at 0.98 us (VDD at 1.59 V), a scratch copy of the start-up bench's ramp run.
+With the first NMOS (W = 1 um) the release there sat at 1.61 V, and GATE never rose (see doc/failures.rst).
 
 Ring layout
 -----------

@@ -177,10 +177,12 @@ step of 1.03% when FILT rises against 0.15%. The step's cause is not found yet. 
 the filter chains and of the wiring on VBN while the filter is bypassed is the first suspect, because the OTA
 slews all of it. The settle, settle_slow, settle_fast and power rows stay open with these figures.
 
-**No GATE after a 1 us supply ramp at ss, -40 C with low R and C (open).** With EN high while VDD ramps to
-1.62 V in 1 us, GATE and FILT never rose within the run (startup bench, make crossings on the drawn circuit),
-although both span ends started normally from EN at the same corner. The supply detector or the sequencer's
-clear is the first suspect, since the detector releases closest to 1.62 V at ss and -40 C. Not yet analysed.
+**No GATE after a 1 us supply ramp at ss, -40 C with low R and C.** With EN high while VDD ramps to 1.62 V in
+1 us, GATE and FILT never rose within the run (startup bench, make crossings on the drawn circuit). The supply
+detector had not released: its NMOS (W = 1 um, L = 4 um) is weakest at ss and -40 C and its drain resistor lowest
+with low R, so the release sat at 1.61 V (DC sweep of the sequencer alone), and at 1.62 V SENSE stayed at 0.68 V,
+which held SUPOK low. At W = 1.2 um the release lies at 1.20 to 1.50 V over the corners and crossings, and a
+scratch copy of the ramp run at that crossing raised GATE at 0.98 us.
 
 **Two new misses in the CI run of 9d8d75d (open).** The stop bench saw a 0.097 ns CLK pulse when EN fell at
 ff_hot, against at least 1.125 ns. The pn bench stopped at tt, because the copy that takes the test charge had

@@ -8,9 +8,10 @@ T {Start-up sequencer} -480 -760 0 0 0.5 0.5 {}
 T {supply detector} -440 -660 0 0 0.3 0.3 {}
 T {MPEN (4/0.15) switches the detector off while EN is low, so it draws nothing.
 R1A, R1B and R2 (0.35 um wide, 21.5, 220 and 470 um long) put DIV at 0.66 of VDD,
-for a release near 1.48 V at tt. MPHYST (0.42/0.15) shorts R1A once released,
-for about 45 mV of hysteresis. R3 (183 um) sets the trip current of MSENSE (1/4).
-Release is at 1.43 to 1.52 V over the corners, and at 1.39 to 1.47 V on the way down.
+for a release near 1.38 V at tt. MPHYST (0.42/0.15) shorts R1A once released,
+for about 45 mV of hysteresis. R3 (183 um) sets the trip current of MSENSE (1.2/4).
+Release is at 1.30 to 1.43 V over the corners, and at 1.20 V (ff, 85 C, high R and C)
+to 1.50 V (ss, -40 C, low R and C) at the crossings (DC sweeps). At W = 1 um it sat at 1.61 V there.
 C1 (16 x 16 um) and C2 (10.25 x 10.25 um) divide like the resistors (MSENSE's gate counted),
 so DIV is right at once after EN and on a fast ramp.} -440 -620 0 0 0.2 0.2 {}
 T {SUPOK is high once VDD is up with EN high,
@@ -167,7 +168,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -100 0 0 {name=C1 model=cap_mim_m3_1 W=16
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 160 0 0 {name=C2 model=cap_mim_m3_1 W=10.25 L=10.25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 100 160 0 0 {name=R2 W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 520 -100 0 0 {name=R3 W=0.35 L=183 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 500 160 0 0 {name=MSENSE W=1 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 160 0 0 {name=MSENSE W=1.2 L=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_stdcells/nor2_1.sym} 680 40 0 0 {name=XSUPPLY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_1.sym} 860 -100 0 0 {name=XOKB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/and2_1.sym} 940 120 0 0 {name=XCLEAR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
