@@ -88,14 +88,15 @@ leaks into its resistor.
 
 `make crossings` first ran before the ring was drawn and found two faults, both mended since: the converter
 stopped at 750 MHz at ss, -40 C with low R and C (its tails now carry twice the current), and A2 had 40.2 and
-43.6 degrees at sf and fs (RZ). A second pass on the drawn circuit (2026-12-25, stopped before span and startup
-at fs and startup at sf had finished) met every freq, phase-margin and off row it ran: A2 has 61.9 to 68.0
-degrees, the slow end reaches at most 239.6 MHz (ff, 85 C, 1.62 V) and the fast end at least 536.3 MHz (sf, 85 C).
-It missed settle_slow at ff_hot_lowv and ff_hot_highrc (119.4 and 131.6 ns) and settle_fast at ff_hot_lowv
-(42.9 ns), which the settle rows already hold open. At ss, -40 C with low R and C the 1 us supply ramp with EN
-high never released GATE or FILT, although both span ends started from EN, so that corner's startup rows gave no
-value. off_lowvt counted 22 devices there, where leakage is too small to pull the inner nodes to a rail (the row
-is bounded at ff_hot, where it reads 0).
+43.6 degrees at sf and fs (RZ). A pass on the drawn circuit then found the supply detector still clearing the
+sequencer at the end of the 1 us ramp at ss, -40 C with low R and C, mended by a wider sensing NMOS. The whole
+target then ran through on commit ae5ac5a (2026-12-25). It met every freq, phase-margin, startup and duty row, and
+off_current wherever it was judged (at ss, -40 C with low R and C signoff read its 0.0005 uA as a unit slip and
+left it unjudged): the slow end reaches at most 252.9 MHz (fs, 85 C), the fast end at least 536.1 MHz (sf, 85 C), A2 has
+61.9 to 68.0 degrees, and the first full-swing cycle comes at most 40.1 ns after EN or the ramp's end (ss, -40 C,
+low R and C). It missed settle_slow at every crossing (117.2 to 149.9 ns) and settle_fast at three (up to 50.3 ns),
+which the settle rows already hold open. off_lowvt counted 22 devices at ss, -40 C with low R and C, where leakage
+is too small to pull the inner nodes to a rail (the row is bounded at ff_hot, where it reads 0).
 
 ## Commands
 
