@@ -267,14 +267,21 @@ The phase-noise estimate comes from the ISF of P0 and N0, injected at 32 phases 
 
 The pn bench records its orbit with the bias filter engaged. It finds the rise of FILT in the run, fails when FILT
 never rises, and takes every frequency and gain from periods that start four periods after it. Runs that start
-from an operating point (the injections and the .noise) hold FILT at VDD from a bench source, because an
-operating point can leave the sequencer's counter in any state. The bias-line term comes from one .noise whose
-output is df/dVBNR V(VBNR) + df/dVBPR V(VBPR), so the correlation of the two lines counts. ngspice reports every
-noise generator of that run, and the flicker part of the term is the sum of the 1overf generators while the white
-part is the rest. We do not fit A + B/f instead, because the 5 MOhm filters shape both parts and no such law holds
-above their corner. The 1/f^3 corner is taken on the whole estimate, where ring flicker through c0 plus bias-line
-flicker meets ring white plus bias-line white, so flicker on VBNR and VBPR moves it, and the bench prints how the
-1/f^3 part at 1 MHz divides between the ring and the bias lines.
+from an operating point or from the stored orbit (the injections, the test charge and the .noise) hold FILT at
+VDD from a bench source, because an operating point can leave the sequencer's counter in any state.
+
+The control for 400 MHz is found on whole orbits, each a 160 ns run of one copy from EN. The first two run at
+V(VCTRL) = 0.25 and 0.35 V, because 400 MHz lies at 0.24 to 0.36 V over the corners, and secant steps through the
+two orbits closest to 400 MHz follow until one lies within 0.2%. That orbit is the stored one. A short run from its
+state gives the node capacitance from a 1 fC test charge, and the VBNR and VBPR offset copies run from EN at the
+same control. The 32 injections go in four decks of eight phases. Both copies of a deck (the reference and the
+injected one) start from the orbit's state an eighth of a period before the deck's first phase, and ngspice reruns
+the transient for each phase with the charge moved to it. We keep two copies a deck because ngspice's subcircuit
+expansion grows faster than the number of copies (about 7 s for one copy of the chip, 45 s for two and 100 s for
+three), so a third copy costs more than the transients it would save. The phase shift still drifts a little for
+several periods after the charge, so each shift is read over the periods from 4 to 6.5 periods after its charge,
+which keeps the middle of the earlier window (3 to 7.5 periods). The half-charge runs of the linearity check share
+one deck in the same way.
 
 Bias layout
 -----------

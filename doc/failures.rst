@@ -241,5 +241,40 @@ Benches
 outside the span at both corners (D = 1.23 V at ss_cold, 0.75 V at ff_hot). The search now runs from D = 0.70 to
 1.45 V, and a copy whose ring has not started counts as 0 Hz.
 
+**The pn bench took about 20 minutes a corner.** At tt it made 55 ngspice runs: eight short search decks whose
+frequencies came from the start-up transient and missed 400 MHz by about 20%, three rounds of three 160 ns orbit
+decks, and 36 injection decks of two copies each. ngspice's subcircuit expansion takes about 45 s for two copies
+of the chip and 7 s for one, so most of each injection deck's time went to setting it up. The search now runs
+whole single-copy orbits (0.25 and 0.35 V, then secant steps), the test charge runs from the stored orbit's
+state, and each injection deck reruns its transient for eight phases with the charge moved. Each shift is read
+from 4 to 6.5 periods after its charge, which gave the same ISF as the old window (3 to 7.5 periods) within 0.1%
+of its peak on the old runs' own records.
+
+.. list-table:: pn bench at tt, two ngspice runs at once beside other jobs
+   :header-rows: 1
+
+   * - Run
+     - ngspice runs
+     - Core time
+     - Wall time
+     - pn_1mhz_dbc
+     - corner_1f3_khz
+   * - before
+     - 55
+     - about 4600 s
+     - 2606 s
+     - -93.02
+     - 14.9
+   * - after
+     - 14
+     - about 2700 s
+     - about 1700 s
+     - -93.01
+     - 14.9
+
+Core times are sums of each run's CPU time, so they move with the load on the machine. Timed back to back, one
+old injection deck (one phase) took 83 s and a new deck 42 s plus about 30 s a phase. The cut is 41% at tt, short
+of half, and ss_cold and ff_hot have not been run on the new bench yet.
+
 **CLK swing read 105% of VDD.** The top bench took the swing from the peaks of CLK, which overshoot the rails on
 each edge. It now reads the levels at the middle of the high and low phases.

@@ -5,10 +5,11 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 namespace eval extract {
     variable top spice/chrys.spice
     variable target 400e6
-    # V(VCTRL) on VSS. The search reaches past the control span, because the estimate is for 400 MHz
-    # wherever that lies.
-    variable grid {0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75}
-    variable settle 50e-9
+    # V(VCTRL) on VSS. 400 MHz lies at 0.24 to 0.36 V over the corners, and secant steps on settled
+    # orbits go on from the two grid points, within the reach, wherever it lies.
+    variable grid {0.25 0.35}
+    variable reach {0.05 0.75}
+    variable search_steps 5
     # FILT rises 40 to 90 ns after EN, and the orbit needs 25 periods after it
     variable orbit_settle 160e-9
     variable filter_periods 4
@@ -19,11 +20,17 @@ namespace eval extract {
     # normalised ISFs of the two charges must agree within this share of the peak
     variable linearity_tolerance 0.1
     variable lead_periods 0.125
-    variable recovery_periods 3
-    variable measure_periods 4
+    # The shift still drifts a little for several periods after the charge, so the window keeps its
+    # middle 5.25 periods after the charge, as the earlier window of 3 to 7.5 periods had it.
+    variable recovery_periods 4
+    variable measure_periods 2
+    # phases that share one deck, one transient each
+    variable group_size 8
     variable jobs 3
     # time steps a period, at least
     variable steps 120
+    # terminal step for the devices' conductances
+    variable delta 1e-3
     variable run_count 0
 }
 
@@ -428,98 +435,74 @@ proc extract::copy_nets {tag} {
 
 # Steps
 
-proc extract::search {} {
-    variable grid
-    variable settle
+# Copy a alone from EN, with every net saved, at one control
+proc extract::orbit_deck {name control} {
+    variable orbit_settle
     variable target
-
-    # one deck a control, so the copies run side by side
-    set decks {}
-    set index 0
-    foreach control $grid {
-        set body [copy s$index control $control]
-        set commands [list "save v([node s$index p2]) v([node s$index n2])" \
-            [format "tran 20p %.4g 0 20p" $settle] "set filetype=binary" "write search_$index.raw"]
-        lappend decks [deck search_$index "* control search at 400 MHz, V(VCTRL) = $control V" $body $commands]
-        incr index
-    }
-    simulate $decks
-
-    # a copy that stopped near threshold counts as 0 Hz, below the target
-    set frequencies {}
-    for {set k 0} {$k < [llength $grid]} {incr k} {
-        set vectors [rawfile [file join $extract::work search_$k.raw]]
-        if {[catch {frequency $vectors s$k 0} f]} {
-            if {![string match "*did not oscillate*" $f]} {
-                error $f
-            }
-            set f 0.0
-        }
-        lappend frequencies $f
-    }
-    set previous {}
-    foreach control $grid f $frequencies {
-        if {$previous ne ""} {
-            lassign $previous v0 f0
-            if {($f0 - $target) * ($f - $target) <= 0 && $f != $f0} {
-                set control400 [expr {$v0 + ($target - $f0) * ($control - $v0) / ($f - $f0)}]
-                set slope [expr {($f - $f0) / ($control - $v0)}]
-                return [list $control400 $slope $frequencies]
-            }
-        }
-        set previous [list $control $f]
-    }
-    error [format "400 MHz lies outside the search grid (%s MHz at V(VCTRL) = %s V)" \
-        [join [lmap f $frequencies {format %.1f [expr {$f / 1e6}]}] ", "] [join $grid ", "]]
+    set step [expr {1.0 / $target / $extract::steps}]
+    set saves [lmap net [copy_nets a] {format "v(%s)" $net}]
+    set commands [list "save [join $saves]" [format "tran %.4g %.4g 0 %.4g" $step $orbit_settle $step] \
+        "set filetype=binary" "write $name.raw"]
+    return [deck $name [format "* orbit with the filter engaged, V(VCTRL) = %.6f V" $control] \
+        [copy a control $control] $commands]
 }
 
-# One steady orbit with the filter engaged, the VBNR and VBPR sensitivities and the node capacitance
-proc extract::orbit {control} {
-    variable orbit_settle
+# Frequency of a stored orbit from the periods after its own FILT has risen
+proc extract::orbit_frequency {name control} {
     variable filter_periods
-    variable bias_step
-    variable test_charge
     variable target
-    set period [expr {1.0 / $target}]
-    set kick [expr {$orbit_settle - 2.5 * $period}]
-    set step [expr {$period / $extract::steps}]
-    set transient [format "tran %.4g %.4g 0 %.4g" $step $orbit_settle $step]
+    set vectors [rawfile [file join $extract::work $name.raw]]
+    set filter [filter_rise $vectors a]
+    set f [frequency $vectors a 1 [expr {$filter + $filter_periods / $target}]]
+    return [dict create name $name control $control frequency $f filter $filter]
+}
 
-    # Copies a and d share one deck, since the kick is read as their difference; b and c run beside them.
-    set body [concat [copy a control $control] [copy d control $control inject [list $test_charge $kick]]]
-    set saves {}
-    foreach net [copy_nets a] {lappend saves "v($net)"}
-    foreach port {p0 n0 p2 n2} {lappend saves "v([node d $port])"}
-    set decks [list [deck orbit "* steady orbit and the kicked copy" $body \
-        [list "save [join $saves]" $transient "set filetype=binary" "write orbit.raw"]]]
-    foreach tag {b c} pin {vbn vbp} {
-        set saves [lmap port {p0 n0 p2 n2} {format "v(%s)" [node $tag $port]}]
-        lappend saves "v(${tag}_filt)"
-        lappend decks [deck orbit_$tag "* bias sensitivity, $pin offset" [copy $tag control $control $pin $bias_step] \
-            [list "save [join $saves]" $transient "set filetype=binary" "write orbit_$tag.raw"]]
+# Orbits at the grid's controls, then secant steps through the two orbits closest to 400 MHz,
+# until one lies within 0.2%
+proc extract::search {} {
+    variable grid
+    variable reach
+    variable search_steps
+    variable target
+    set decks {}
+    foreach control $grid {
+        lappend decks [orbit_deck orbit_[llength $decks] $control]
     }
     simulate $decks
-    set vectors [rawfile [file join $extract::work orbit.raw]]
-    set vectors_b [rawfile [file join $extract::work orbit_b.raw]]
-    set vectors_c [rawfile [file join $extract::work orbit_c.raw]]
+    set orbits {}
+    foreach control $grid {
+        lappend orbits [orbit_frequency orbit_[llength $orbits] $control]
+    }
 
-    # every frequency comes from periods after the copy's own FILT has risen
-    set filter [filter_rise $vectors a]
-    set engaged [expr {$filter + $filter_periods * $period}]
-    set fa [frequency $vectors a 1 $engaged]
-    set fb [frequency $vectors_b b 1 [expr {[filter_rise $vectors_b b] + $filter_periods * $period}]]
-    set fc [frequency $vectors_c c 1 [expr {[filter_rise $vectors_c c] + $filter_periods * $period}]]
-    set gain_vbn [expr {($fb - $fa) / $bias_step}]
-    set gain_vbp [expr {($fc - $fa) / $bias_step}]
-
-    # the kicked copy follows copy a exactly until the kick
-    set times [dict get $vectors time]
-    set end [expr {$kick + 6e-12}]
-    set jump [expr {[at $times [dict get $vectors [node d p0]] $end] - [at $times [dict get $vectors [node a p0]] $end]}]
-    isf::positive "voltage step from the test charge" $jump
-    set capacitance [expr {$test_charge / $jump}]
-    return [dict create vectors $vectors frequency $fa gain_vbn $gain_vbn gain_vbp $gain_vbp \
-        capacitance $capacitance filter $filter]
+    for {set step 0} {$step <= $search_steps} {incr step} {
+        set ranked [lsort -real -index 0 [lmap orbit $orbits {
+            list [expr {abs([dict get $orbit frequency] - $target)}] $orbit
+        }]]
+        lassign [lindex $ranked 0] miss best
+        if {$miss < 2e-3 * $target} {return $best}
+        if {$step == $search_steps} break
+        set second [lindex $ranked 1 1]
+        set f0 [dict get $best frequency]
+        set f1 [dict get $second frequency]
+        if {$f0 == $f1} {
+            error [format "the orbits at V(VCTRL) = %s and %s V run at the same frequency" \
+                [dict get $best control] [dict get $second control]]
+        }
+        set v0 [dict get $best control]
+        set v1 [dict get $second control]
+        set control [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        lassign $reach low high
+        set control [expr {min(max($control, $low), $high)}]
+        if {[lsearch -real -exact [lmap orbit $orbits {dict get $orbit control}] $control] >= 0} {
+            error [format "400 MHz lies outside V(VCTRL) = %s V" [join $reach " to "]]
+        }
+        set name orbit_[llength $orbits]
+        simulate [list [orbit_deck $name $control]]
+        lappend orbits [orbit_frequency $name $control]
+    }
+    error [format "control search ended at %.2f MHz after %d orbits (%s)" \
+        [expr {[dict get $best frequency] / 1e6}] [llength $orbits] \
+        [join [lmap orbit $orbits {format "%.4f V %.1f MHz" [dict get $orbit control] [expr {[dict get $orbit frequency] / 1e6}]}] ", "]]
 }
 
 # Node voltages of copy a at time t, as .ic lines for the given copies. FILT is left out,
@@ -538,38 +521,111 @@ proc extract::state {vectors t tags} {
     return $lines
 }
 
-proc extract::injection_deck {name vectors start control charge period} {
+# Copy d takes the test charge a lead after the orbit's state and copy a does not, so the step
+# on P0 between them gives the node capacitance.
+proc extract::kick_deck {vectors time control period} {
+    variable lead_periods
+    variable test_charge
+    set lead [expr {$lead_periods * $period}]
+    set step [expr {$period / $extract::steps}]
+    set body [concat [copy a control $control enable high hold 1] \
+        [copy d control $control enable high hold 1 inject [list $test_charge $lead]] \
+        [state $vectors [expr {$time - $lead}] {a d}]]
+    set saves [lmap tag {a d} {format "v(%s)" [node $tag p0]}]
+    set commands [list "save [join $saves]" [format "tran %.4g %.4g 0 %.4g" $step [expr {$lead + 0.25 * $period}] $step] \
+        "set filetype=binary" "write kick.raw"]
+    return [deck kick "* node capacitance from a test charge" $body $commands]
+}
+
+proc extract::kick_capacitance {period} {
+    variable lead_periods
+    variable test_charge
+    set vectors [rawfile [file join $extract::work kick.raw]]
+    set times [dict get $vectors time]
+    set end [expr {$lead_periods * $period + 6e-12}]
+    set jump [expr {[at $times [dict get $vectors [node d p0]] $end] - [at $times [dict get $vectors [node a p0]] $end]}]
+    isf::positive "voltage step from the test charge" $jump
+    return [expr {$test_charge / $jump}]
+}
+
+# Copies b and c run from EN with the VBNR and VBPR offsets, each in a deck of its own
+proc extract::offset_deck {tag pin control} {
+    variable orbit_settle
+    variable bias_step
+    variable target
+    set step [expr {1.0 / $target / $extract::steps}]
+    set saves [lmap port {p0 n0 p2 n2} {format "v(%s)" [node $tag $port]}]
+    lappend saves "v(${tag}_filt)"
+    return [deck orbit_$tag "* bias sensitivity, $pin offset" [copy $tag control $control $pin $bias_step] \
+        [list "save [join $saves]" [format "tran %.4g %.4g 0 %.4g" $step $orbit_settle $step] \
+            "set filetype=binary" "write orbit_$tag.raw"]]
+}
+
+# df/dVBNR and df/dVBPR in Hz/V against the orbit's frequency, each from the periods after
+# the copy's own FILT has risen
+proc extract::gains {frequency} {
+    variable bias_step
+    variable filter_periods
+    variable target
+    set gains {}
+    foreach tag {b c} {
+        set vectors [rawfile [file join $extract::work orbit_$tag.raw]]
+        set after [expr {[filter_rise $vectors $tag] + $filter_periods / $target}]
+        lappend gains [expr {([frequency $vectors $tag 1 $after] - $frequency) / $bias_step}]
+    }
+    return $gains
+}
+
+# One deck for several phases. Both copies start from the orbit's state a lead before the first
+# phase, and ngspice reruns the transient once a phase with copy b's charge moved to that phase,
+# because each further copy in a deck costs more to set up than the deck's whole transient.
+proc extract::injection_deck {name vectors start phases control charge period} {
     variable lead_periods
     variable recovery_periods
     variable measure_periods
+    set count $isf::samples
     set lead [expr {$lead_periods * $period}]
-    set stop [expr {$lead + ($recovery_periods + $measure_periods + 0.5) * $period}]
+    set first [lindex $phases 0]
     set body [concat [copy a control $control enable high hold 1] \
         [copy b control $control enable high hold 1 inject [list $charge $lead]] \
-        [state $vectors [expr {$start - $lead}] {a b}]]
+        [state $vectors [expr {$start + ($first + 0.5) * $period / $count - $lead}] {a b}]]
     set saves {}
     foreach tag {a b} {
         foreach port {p2 n2} {lappend saves "v([node $tag $port])"}
     }
     set step [expr {$period / $extract::steps}]
-    set commands [list "save [join $saves]" \
-        [format "tran %.4g %.4g 0 %.4g" $step $stop $step] "set filetype=binary" "write $name.raw"]
-    return [deck $name "* charge injection" $body $commands]
+    set width 10e-12
+    set commands [list "save [join $saves]" "set filetype=binary"]
+    foreach k $phases {
+        set charged [expr {$lead + ($k - $first) * $period / $count}]
+        set stop [expr {$charged + ($recovery_periods + $measure_periods + 0.5) * $period}]
+        lappend commands [format "alter @ib_inj\[pulse\] = \[ 0 %.6e %.6e 2e-12 2e-12 8e-12 1 \]" \
+                [expr {$charge / $width}] [expr {$charged - $width / 2.0 - 1e-12}]] \
+            [format "tran %.4g %.4g 0 %.4g" $step $stop $step] "write ${name}_$k.raw"
+    }
+    return [deck $name "* charge injection at phases [join $phases {, }]" $body $commands]
 }
 
-proc extract::injection_shift {name period} {
+# Phase shift of the injected copy against the reference at each phase of a deck, in radians,
+# from the crossings after the charge has recovered
+proc extract::injection_shifts {name phases period} {
     variable lead_periods
     variable recovery_periods
-    set vectors [rawfile [file join $extract::work $name.raw]]
-    set times [dict get $vectors time]
-    set after [expr {($lead_periods + $recovery_periods) * $period}]
-    set reference [difference $vectors a p2 n2]
-    set perturbed [difference $vectors b p2 n2]
-    set rising [isf::phase_shift [isf::crossings $times $reference 0.0 $after] \
-        [isf::crossings $times $perturbed 0.0 $after] $period]
-    set falling [isf::phase_shift [isf::crossings $times [negate $reference] 0.0 $after] \
-        [isf::crossings $times [negate $perturbed] 0.0 $after] $period]
-    return [expr {($rising + $falling) / 2.0}]
+    set count $isf::samples
+    set shifts {}
+    foreach k $phases {
+        set vectors [rawfile [file join $extract::work ${name}_$k.raw]]
+        set times [dict get $vectors time]
+        set after [expr {($lead_periods + $recovery_periods + ($k - [lindex $phases 0]) / double($count)) * $period}]
+        set reference [difference $vectors a p2 n2]
+        set perturbed [difference $vectors b p2 n2]
+        set rising [isf::phase_shift [isf::crossings $times $reference 0.0 $after] \
+            [isf::crossings $times $perturbed 0.0 $after] $period]
+        set falling [isf::phase_shift [isf::crossings $times [negate $reference] 0.0 $after] \
+            [isf::crossings $times [negate $perturbed] 0.0 $after] $period]
+        lappend shifts [expr {($rising + $falling) / 2.0}]
+    }
+    return $shifts
 }
 
 # Parallel fingers with the same nets and size are simulated once and counted.
@@ -593,9 +649,9 @@ proc extract::group {devices} {
 }
 
 # Drain-current noise and conductances of each device alone at each phase
-proc extract::devices {devices voltages frequencies} {
+proc extract::device_deck {devices voltages frequencies} {
     variable work
-    set delta 1e-3
+    variable delta
     set body {}
     set index 0
     foreach device $devices {
@@ -645,10 +701,14 @@ proc extract::devices {devices voltages frequencies} {
             incr index
         }
     }
-    set path [deck devices "* drain-current noise of each ring device alone" $body $control]
-    simulate [list $path]
+    return [deck devices "* drain-current noise of each ring device alone" $body $control]
+}
 
-    set channel [open [file rootname $path].log r]
+# Conductances and noise spectra of each device at each phase, from the devices deck
+proc extract::device_noise {devices phases} {
+    variable work
+    variable delta
+    set channel [open [file join $work devices.log] r]
     set log [read $channel]
     close $channel
     set currents [dict create]
@@ -700,15 +760,14 @@ proc extract::noise_file {path} {
 }
 
 # Frequency noise from one .noise of df/dVBNR V(VBNR) + df/dVBPR V(VBPR), so that the two lines'
-# correlation counts. Returns its white and flicker parts in Hz^2/Hz.
-proc extract::control_noise {control gain_vbn gain_vbp frequencies} {
+# correlation counts. Its output fm.txt is split by generators.
+proc extract::control_deck {control gain_vbn gain_vbp frequencies} {
     set body [copy a control $control enable high hold 1]
     lappend body [format "efm1 fm1 0 %s 0 %.6e" [node a vbn] $gain_vbn]
     lappend body [format "efm2 fm fm1 %s 0 %.6e" [node a vbp] $gain_vbp]
     set commands [list "noise v(fm) va_ctl dec 5 [lindex $frequencies 0] [lindex $frequencies end] 1" \
         "setplot previous" "set wr_vecnames" "set wr_singlescale" "wrdata fm.txt all"]
-    simulate [list [deck control "* frequency noise from the bias lines" $body $commands]]
-    return [generators [file join $extract::work fm.txt]]
+    return [deck control "* frequency noise from the bias lines" $body $commands]
 }
 
 # Splits a .noise output written with every generator (wrdata with names, one scale) into
@@ -886,6 +945,7 @@ proc extract::main {argv} {
     variable charge_fraction
     variable linearity_tolerance
     variable offset
+    variable group_size
     variable run_count
     options $argv
     variable top
@@ -902,35 +962,24 @@ proc extract::main {argv} {
     load_design
 
     # control for 400 MHz
-    lassign [search] control slope frequencies
-    # secant steps from the grid's slope, each orbit giving the next slope
-    set previous ""
-    for {set attempt 0} {$attempt < 4} {incr attempt} {
-        set orbit [orbit $control]
-        set f [dict get $orbit frequency]
-        if {abs($f - $target) < 2e-3 * $target} break
-        if {$previous ne ""} {
-            lassign $previous v0 f0
-            if {$f != $f0 && $control != $v0} {
-                set slope [expr {($f - $f0) / ($control - $v0)}]
-            }
-        }
-        set previous [list $control $f]
-        set control [expr {$control + ($target - $f) / $slope}]
-    }
-    if {abs($f - $target) >= 2e-3 * $target} {
-        error [format "control search ended at %.2f MHz" [expr {$f / 1e6}]]
-    }
-    set vectors [dict get $orbit vectors]
+    set orbit [search]
+    set control [dict get $orbit control]
+    set f [dict get $orbit frequency]
     set period [expr {1.0 / $f}]
+    set vectors [rawfile [file join $work [dict get $orbit name].raw]]
     set times [dict get $vectors time]
+    set end [lindex $times end]
+
+    # node capacitance from a test charge 2.5 periods before the orbit's end
+    simulate [list [kick_deck $vectors [expr {$end - 2.5 * $period}] $control $period]]
+    set capacitance [kick_capacitance $period]
 
     # reference crossing and swing of P0
     set p0 [dict get $vectors [node a p0]]
     set crossings [isf::crossings $times [difference $vectors a p0 n0] 0.0 0.0]
     set start ""
     foreach t $crossings {
-        if {$t < [lindex $times end] - 1.1 * $period && $t > [lindex $times end] - 3 * $period} {
+        if {$t < $end - 1.1 * $period && $t > $end - 3 * $period} {
             set start $t
         }
     }
@@ -943,7 +992,6 @@ proc extract::main {argv} {
         set low [expr {min($low, $v)}]
     }
     set swing [expr {$high - $low}]
-    set capacitance [dict get $orbit capacitance]
     set qmax [expr {$capacitance * $swing}]
     set charge [expr {$charge_fraction * $qmax}]
 
@@ -951,46 +999,10 @@ proc extract::main {argv} {
     set nodes [llength $order]
     check_symmetry $vectors $start $period $order
 
-    # injections at 32 phases
+    # nets with an ISF of their own: the ring nodes, the rails and the bias lines
     set count $isf::samples
-    set decks {}
-    for {set k 0} {$k < $count} {incr k} {
-        set t [expr {$start + ($k + 0.5) * $period / $count}]
-        lappend decks [injection_deck inject_$k $vectors $t $control $charge $period]
-    }
-    simulate $decks
-    set gamma {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend gamma [expr {[injection_shift inject_$k $period] * $qmax / $charge}]
-    }
-    isf::check $gamma "ISF of P0"
-
-    # linearity at half the charge, at the four largest samples
-    set ranked [lsort -real -decreasing -index 1 [lmap k [lsearch -all $gamma *] {list $k [expr {abs([lindex $gamma $k])}]}]]
-    set picked [lmap pair [lrange $ranked 0 3] {lindex $pair 0}]
-    set decks {}
-    foreach k $picked {
-        set t [expr {$start + ($k + 0.5) * $period / $count}]
-        lappend decks [injection_deck half_$k $vectors $t $control [expr {$charge / 2.0}] $period]
-    }
-    simulate $decks
-    set reference {}
-    set halved {}
-    foreach k $picked {
-        lappend reference [lindex $gamma $k]
-        lappend halved [expr {[injection_shift half_$k $period] * $qmax / ($charge / 2.0)}]
-    }
-    set linearity [isf::linearity $reference $halved $linearity_tolerance]
-
-    # every ring node from P0 by symmetry
-    set isf_of [dict create]
-    set index 0
-    foreach port $order {
-        dict set isf_of [node a $port] [isf::shift $gamma [expr {$index * $count / $nodes}]]
-        incr index
-    }
-    foreach ground {0 vdd} {dict set isf_of $ground [lrepeat $count 0.0]}
-    foreach port {vbn vbp vbd} {dict set isf_of [node a $port] [lrepeat $count 0.0]}
+    set known [list 0 vdd]
+    foreach port [concat $order {vbn vbp vbd}] {lappend known [node a $port]}
 
     # devices of the stage that drives P0 and N0, with its inner nets
     set all [ring_devices a]
@@ -999,7 +1011,7 @@ proc extract::main {argv} {
     foreach device $all {
         lassign [dict get $device nodes] d g s b
         foreach {here there} [list $d $s $s $d] {
-            if {$here in $outer && ![dict exists $isf_of $there]} {lappend inner $there}
+            if {$here in $outer && $there ni $known} {lappend inner $there}
         }
     }
     set inner [lsort -unique $inner]
@@ -1031,14 +1043,53 @@ proc extract::main {argv} {
         }
         lappend voltages $row
     }
-    set noise [devices $stage $voltages $frequencies]
 
+    # injections at 32 phases, beside the bias offsets and the device noise
+    set groups {}
+    for {set k 0} {$k < $count} {incr k $group_size} {
+        set phases {}
+        for {set j $k} {$j < min($k + $group_size, $count)} {incr j} {lappend phases $j}
+        lappend groups $phases
+    }
+    set decks [list [offset_deck b vbn $control] [offset_deck c vbp $control]]
+    foreach phases $groups {
+        lappend decks [injection_deck inject_[lindex $phases 0] $vectors $start $phases $control $charge $period]
+    }
+    lappend decks [device_deck $stage $voltages $frequencies]
+    simulate $decks
+    set gamma {}
+    foreach phases $groups {
+        foreach shift [injection_shifts inject_[lindex $phases 0] $phases $period] {
+            lappend gamma [expr {$shift * $qmax / $charge}]
+        }
+    }
+    isf::check $gamma "ISF of P0"
+    lassign [gains $f] gain_vbn gain_vbp
+    set noise [device_noise $stage $count]
+
+    # linearity at half the charge, at the four largest samples, beside the bias-line noise
+    set ranked [lsort -real -decreasing -index 1 [lmap k [lsearch -all $gamma *] {list $k [expr {abs([lindex $gamma $k])}]}]]
+    set picked [lsort -integer [lmap pair [lrange $ranked 0 3] {lindex $pair 0}]]
+    simulate [list [injection_deck half $vectors $start $picked $control [expr {$charge / 2.0}] $period] \
+        [control_deck $control $gain_vbn $gain_vbp $frequencies]]
+    set reference [lmap k $picked {lindex $gamma $k}]
+    set halved [lmap shift [injection_shifts half $picked $period] {expr {$shift * $qmax / ($charge / 2.0)}}]
+    set linearity [isf::linearity $reference $halved $linearity_tolerance]
+    lassign [generators [file join $work fm.txt]] fm_white fm_flicker
+
+    # every ring node from P0 by symmetry
+    set isf_of [dict create]
+    set index 0
+    foreach port $order {
+        dict set isf_of [node a $port] [isf::shift $gamma [expr {$index * $count / $nodes}]]
+        incr index
+    }
+    foreach ground {0 vdd} {dict set isf_of $ground [lrepeat $count 0.0]}
+    foreach port {vbn vbp vbd} {dict set isf_of [node a $port] [lrepeat $count 0.0]}
     set effective [effective $stage $noise $isf_of $count]
 
     # phase noise over the offsets
     set stages [expr {$nodes / 2}]
-    lassign [control_noise $control [dict get $orbit gain_vbn] [dict get $orbit gain_vbp] $frequencies] \
-        fm_white fm_flicker
     set ring {}
     foreach {frequency unused} [dict get [lindex $noise 0 0] spectrum] {
         if {$frequency > 1.01e7} continue
@@ -1085,7 +1136,7 @@ proc extract::main {argv} {
         [expr {$qmax * 1e15}] [expr {$capacitance * 1e15}] $swing [expr {100 * $linearity}]]
     puts [format "At 1 MHz: ring white %s, ring flicker %s, bias lines white %s and flicker %s dBc/Hz; df/dVBNR %.3g GHz/V, df/dVBPR %.3g GHz/V; %d stage devices, %d runs in %.0f s" \
         [level $white] [level $flicker] [level $bias_white] [level $bias_flicker] \
-        [expr {[dict get $orbit gain_vbn] / 1e9}] [expr {[dict get $orbit gain_vbp] / 1e9}] \
+        [expr {$gain_vbn / 1e9}] [expr {$gain_vbp / 1e9}] \
         [tcl::mathop::+ {*}[lmap device $stage {dict get $device count}]] $run_count [expr {([clock milliseconds] - $started) / 1000.0}]]
     puts [format "pn_1mhz_dbc = %.2f" [isf::dbc $total]]
     puts [join [corner_lines $table] \n]

@@ -311,6 +311,107 @@ test corner-below {a corner below the lowest offset prints that offset} {
     list [llength [lsearch -all $lines {*below the lowest offset*}]] [lindex $lines end]
 } {1 {corner_1f3_khz = 10.0}}
 
+# Search, shared injection decks and the offset copies
+proc with_orbits {law body} {
+    set saved [list [info body extract::simulate] [info args extract::simulate] \
+        [info body extract::orbit_frequency] [info args extract::orbit_frequency] \
+        [info body extract::orbit_deck] [info args extract::orbit_deck]]
+    set ::controls {}
+    proc extract::simulate {decks} {}
+    proc extract::orbit_deck {name control} {return $name}
+    proc extract::orbit_frequency {name control} [format {
+        lappend ::controls $control
+        set f [expr {%s}]
+        return [dict create name $name control $control frequency $f filter 60e-9]
+    } $law]
+    set code [catch {uplevel 1 $body} result]
+    lassign $saved body_s args_s body_f args_f body_d args_d
+    proc extract::simulate $args_s $body_s
+    proc extract::orbit_frequency $args_f $body_f
+    proc extract::orbit_deck $args_d $body_d
+    return -code $code $result
+}
+
+test search-secant {two grid orbits, then secant steps until one lies within 0.2%} {
+    with_orbits {200e6 + 1.2e9 * $control - 1e9 * ($control - 0.3)**2} {
+        set orbit [extract::search]
+        list [expr {abs([dict get $orbit frequency] / 400e6 - 1.0) < 2e-3}] [lrange $::controls 0 1] \
+            [expr {[llength $::controls] <= 4}]
+    }
+} {1 {0.25 0.35} 1}
+test search-outside {400 MHz beyond the reach stops the search} -body {
+    with_orbits {100e6 + 100e6 * $control} {extract::search}
+} -returnCodes error -match glob -result {400 MHz lies outside V(VCTRL) = 0.05 to 0.75 V}
+test search-flat {two orbits at one frequency stop the search} -body {
+    with_orbits {380e6} {extract::search}
+} -returnCodes error -match glob -result {*run at the same frequency}
+
+proc copies_raw {path tags frequency delays {stop 40e-9}} {
+    set names {time}
+    set columns {}
+    set times {}
+    for {set k 0} {$k <= round($stop / 5e-12)} {incr k} {lappend times [expr {$k * 5e-12}]}
+    lappend columns $times
+    foreach tag $tags delay $delays {
+        lappend names "v(${tag}_p2)" "v(${tag}_n2)"
+        set p2 {}
+        set n2 {}
+        foreach t $times {
+            set x [expr {sin(2 * $::pi * $frequency * ($t - $delay))}]
+            lappend p2 [expr {0.9 + 0.4 * $x}]
+            lappend n2 [expr {0.9 - 0.4 * $x}]
+        }
+        lappend columns $p2 $n2
+    }
+    write_raw $path $names $columns
+}
+
+test injection-deck {both copies start from one state, and each phase reruns with the charge moved} {
+    design isf_top.spice
+    set saved [array get ::env PDK_ROOT]
+    array set ::env [list SIGNOFF_HEADER [file join $cases isf_top.spice] PDK_ROOT /opt/pdk]
+    set vectors [dict create time {0 10e-9} a_p0 {0.5 0.5} a_filt {1.8 1.8}]
+    set path [extract::injection_deck inject_0 $vectors 4e-9 {0 1 2 3} 0.3 2e-15 2.5e-9]
+    unset ::env(SIGNOFF_HEADER) ::env(PDK_ROOT)
+    array set ::env $saved
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set starts [lmap {- start} [regexp -all -inline -line {^alter @ib_inj\[pulse\] = \[ 0 \S+ (\S+) } $text] {
+        format %.1f [expr {$start * 1e12}]
+    }]
+    list [regexp -all -line {^\.ic v\((a|b)_p0\)=0\.500000$} $text] $starts \
+        [regexp -all -line {^tran } $text] [regexp {tran \S+ 1.68e-08 \S+ \S+\nwrite inject_0_3.raw} $text] \
+        [regexp -all -line {^i[ac]\S*_inj} $text]
+} {2 {306.5 384.6 462.8 540.9} 4 1 0}
+test injection-shifts {crossings of each phase's run against its reference after the charge has recovered} {
+    design isf_top.spice
+    set extract::work $scratch
+    copies_raw [file join $scratch inject_0_0.raw] {a b} 400e6 {0.0 -5e-12}
+    copies_raw [file join $scratch inject_0_1.raw] {a b} 400e6 {0.0 10e-12}
+    lmap shift [extract::injection_shifts inject_0 {0 1} 2.5e-9] {format %.5f $shift}
+} [list [format %.5f [expr {2 * $pi * 5e-12 / 2.5e-9}]] [format %.5f [expr {-2 * $pi * 10e-12 / 2.5e-9}]]]
+test gains {VBNR and VBPR gains from the offset copies' own periods after FILT} {
+    design isf_top.spice
+    set extract::work $scratch
+    foreach tag {b c} f {390e6 404e6} {
+        set times {}
+        set p2 {}
+        set n2 {}
+        set filt {}
+        for {set k 0} {$k <= 16000} {incr k} {
+            set t [expr {$k * 10e-12}]
+            lappend times $t
+            lappend p2 [expr {0.9 + 0.4 * sin(2 * $::pi * $f * $t)}]
+            lappend n2 [expr {0.9 - 0.4 * sin(2 * $::pi * $f * $t)}]
+            lappend filt [expr {$t < 60e-9 ? 0.0 : 1.8}]
+        }
+        write_raw [file join $scratch orbit_$tag.raw] [list time v(${tag}_p2) v(${tag}_n2) v(${tag}_filt)] \
+            [list $times $p2 $n2 $filt]
+    }
+    lmap gain [extract::gains 400e6] {format %.3g [expr {$gain / 1e9}]}
+} {-1 0.4}
+
 # Command exit status
 test command-environment {without signoff's variables the command fails} {
     set saved [array get ::env SIGNOFF_*]
