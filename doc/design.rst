@@ -266,22 +266,77 @@ The impulse sensitivity function
 The phase-noise estimate comes from the ISF of P0 and N0, injected at 32 phases from a stored orbit (isf/).
 
 The pn bench records its orbit with the bias filter engaged. It finds the rise of FILT in the run, fails when FILT
-never rises, and takes every frequency and gain from periods that start four periods after it. Runs that start
-from an operating point or from the stored orbit (the injections, the test charge and the .noise) hold FILT at
-VDD from a bench source, because an operating point can leave the sequencer's counter in any state.
+never rises, and takes the orbit's frequency from periods that start four periods after it. Runs that start from
+an operating point or from the stored orbit hold FILT at VDD from a bench source, because an operating point can
+leave the sequencer's counter in any state. The transients from the stored orbit (the test charge, the bias gains
+and the injections) also leave the sequencer out and hold GATE at VDD. The sequencer holds 269 of the chip's 489
+transistors and plays no part in the ring once FILT is high, and without it a copy runs more than twice as fast.
+The .noise run keeps it, because leaving it out moves the bias-line noise (see below).
 
-The control for 400 MHz is found on whole orbits, each a 160 ns run of one copy from EN. The first two run at
-V(VCTRL) = 0.25 and 0.35 V, because 400 MHz lies at 0.24 to 0.36 V over the corners, and secant steps through the
-two orbits closest to 400 MHz follow until one lies within 0.2%. That orbit is the stored one. A short run from its
-state gives the node capacitance from a 1 fC test charge, and the VBNR and VBPR offset copies run from EN at the
-same control. The 32 injections go in four decks of eight phases. Both copies of a deck (the reference and the
-injected one) start from the orbit's state an eighth of a period before the deck's first phase, and ngspice reruns
-the transient for each phase with the charge moved to it. We keep two copies a deck because ngspice's subcircuit
-expansion grows faster than the number of copies (about 7 s for one copy of the chip, 45 s for two and 100 s for
-three), so a third copy costs more than the transients it would save. The phase shift still drifts a little for
-several periods after the charge, so each shift is read over the periods from 4 to 6.5 periods after its charge,
-which keeps the middle of the earlier window (3 to 7.5 periods). The half-charge runs of the linearity check share
-one deck in the same way.
+The control for 400 MHz is found on whole orbits, each a 160 ns run of one copy from EN. The first three run at
+once at V(VCTRL) = 0.25, 0.35 and 0.45 V, because on the drawn circuit 400 MHz lies at 0.28 V at ff_hot, 0.36 V at
+tt and 0.42 V at ss_cold. Further orbits follow until one lies within 0.5% of 400 MHz, and that orbit is the
+stored one. Each takes its control from inverse quadratic interpolation through the three orbits closest to 400
+MHz when they bracket it, and from a secant through the two closest otherwise. At ff_hot the grid's three orbits
+point to 0.2839 V and the orbit there runs at 399.90 MHz, where a secant step had given 400.98 MHz. An orbit 0.5%
+off 400 MHz moves the estimate by 0.04 dB through the carrier alone. A slow orbit can end before it has made 20
+periods after FILT (0.25 V at ss_cold runs at 271 MHz with FILT at 81 ns), so its mean period after FILT steers
+the search, but it is never stored. Every later transient starts from the stored orbit's state.
+
+.. list-table:: Runs of the pn bench after the search
+   :header-rows: 1
+
+   * - Run
+     - Copies
+     - Length
+     - Result
+   * - test charge
+     - 2
+     - 0.375 periods
+     - node capacitance from 1 fC
+   * - bias gains
+     - 3
+     - 30 periods
+     - df/dVBNR and df/dVBPR from 10 mV offsets at the ring
+   * - injections, eight runs
+     - 5
+     - 6.7 periods
+     - shift after a charge of 1% of q_max at four phases each
+   * - linearity, two runs
+     - 3
+     - 6.6 to 7.6 periods
+     - shift after half the charge at the four largest samples
+   * - device noise
+     - 7 devices alone
+     - 32 phases
+     - drain-current noise and conductances
+   * - bias-line noise
+     - 1
+     - .noise
+     - frequency noise from VBNR and VBPR
+
+An injection run holds a reference copy and one copy for each of its phases, all started from the orbit's state an
+eighth of a period before the first phase, so every copy takes its charge at its own time and shares the
+reference's time steps. The shared steps matter, because a reference from a separate run of the same copy differs
+from it by up to 0.011 (1.2% of the ISF's peak at tt), which is half of the ISF's mean. The cost of a run grows
+faster than its number of copies (a step takes about 3.0 ms a copy with two copies and 4.6 ms with five, with KLU),
+so we stop at four phases a run. The phase shift still drifts a little for several periods after the charge (by
+0.8% of the peak between the third and the fifth period after it), so each shift is read from 4 to 6.5 periods
+after its charge.
+
+The offset sources sit between the filter and the ring, and the gate charge of the ring's tails disturbs the end of
+the filter chain when an offset steps in. The gain then settles over about 18 periods (2.04 GHz/V in the first
+period after the step and 2.48 GHz/V from the 18th on, at tt), so the bench compares each offset copy's last ten
+periods of a 30-period run with the reference's.
+
+The bias-line noise comes from .noise at the DC operating point, where the ring rests at its balance point. Its
+result depends on more than the bias. Without the sequencer the FM term's white part at tt read -98.23 dBc/Hz
+against -95.26 with it, and its flicker part -111.93 against -118.07, although the two operating points differ by
+less than 1 mV on every node outside the clock path. Without the sequencer the converter's input pair adds noise
+on VBNR and VBPR, and with it that pair adds none. A header with reltol=1e-3 moves the result the same way
+(-98.40 and -112.41 dBc/Hz). The bench keeps the sequencer in this run, as before, and sets reltol=1e-4 in it,
+and the cause stays open (doc/failures.rst). The transients need no such setting: with reltol=1e-3 the ring terms
+at tt moved by 0.13 dB at most.
 
 Bias layout
 -----------

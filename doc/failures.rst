@@ -186,7 +186,8 @@ scratch copy of the ramp run at that crossing raised GATE at 0.98 us.
 
 **Two new misses in the CI run of 9d8d75d (open).** The stop bench saw a 0.097 ns CLK pulse when EN fell at
 ff_hot, against at least 1.125 ns. The pn bench stopped at tt, because the copy that takes the test charge had
-drifted 0.22 V from its twin before the kick. Neither has been analysed yet.
+drifted 0.22 V from its twin before the kick. The stop bench's pulse has not been analysed yet. The pn bench now
+starts both copies of the test charge from the stored orbit's state (Benches), and it ran at every corner.
 
 Converter and driver
 --------------------
@@ -250,7 +251,7 @@ state, and each injection deck reruns its transient for eight phases with the ch
 from 4 to 6.5 periods after its charge, which gave the same ISF as the old window (3 to 7.5 periods) within 0.1%
 of its peak on the old runs' own records.
 
-.. list-table:: pn bench at tt, two ngspice runs at once beside other jobs
+.. list-table:: pn bench at tt on the schematic, two ngspice runs at once beside other jobs
    :header-rows: 1
 
    * - Run
@@ -273,8 +274,108 @@ of its peak on the old runs' own records.
      - 14.9
 
 Core times are sums of each run's CPU time, so they move with the load on the machine. Timed back to back, one
-old injection deck (one phase) took 83 s and a new deck 42 s plus about 30 s a phase. The cut is 41% at tt, short
-of half, and ss_cold and ff_hot have not been run on the new bench yet.
+old injection deck (one phase) took 83 s and a new deck 42 s plus about 30 s a phase.
+
+**The pn bench stopped at ss_cold and took 1200 s of core time at tt (drawn circuit).** The per-phase reruns
+read -94.07 dBc/Hz at tt, as the bench before them, in 593 s and about 1200 s of core time. At ss_cold the search
+stopped at once, because the grid orbit at 0.25 V ran at 271 MHz with FILT at 81 ns and made 17 periods after FILT
+where the frequency needs 20. Most of the time went to the injections (about 20 s a phase for two copies), and
+the sequencer held 269 of each copy's 489 transistors. The test-charge deck, also of two copies, ran in about
+5 s in all, so the time lies in the transients and not in the subcircuit expansion.
+
+The bench now leaves the sequencer out of every transient from the stored orbit (FILT and GATE from VDD), runs
+those transients with KLU, and puts a reference and four charged copies in one transient, so 32 phases take eight
+runs. The bias gains come from one 30-period run of three copies from the stored orbit's state, in place of two
+160 ns runs from EN. Three grid orbits run at once, the next control comes from inverse quadratic interpolation
+through them, and the search stops within 0.5% of 400 MHz. An orbit that ends too soon after FILT steers the
+search but is never stored. On the stored tt orbit of the per-phase reruns, the new injections gave the same
+ISF (-0.95340 against -0.95333 at its peak sample) and ring terms within 0.02 dB.
+
+.. list-table:: pn bench on the drawn circuit, one corner at a time, three ngspice runs at once on a machine
+   shared with other jobs (load 4 to 8 on eight cores)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - ngspice runs
+     - Core time
+     - Wall time
+     - pn_1mhz_dbc
+     - corner_1f3_khz
+   * - before RZ, signoff sim
+     - tt
+     -
+     -
+     -
+     - -94.07
+     - 14.3
+   * - before, CI run of 9d8d75d
+     - ss_cold
+     -
+     -
+     -
+     - -95.42
+     -
+   * - before, CI run of 9d8d75d
+     - ff_hot
+     -
+     -
+     -
+     - -93.86
+     -
+   * - per-phase reruns
+     - tt
+     - 13
+     - about 1200 s
+     - 593 s
+     - -94.07
+     - 14.4
+   * - per-phase reruns
+     - ss_cold
+     - 2
+     - 117 s
+     - 67 s
+     - stopped
+     -
+   * - after
+     - tt
+     - 18
+     - 603 s
+     - 277 s
+     - -94.07
+     - 14.3
+   * - after
+     - ss_cold
+     - 18
+     - 483 s
+     - 224 s
+     - -95.35
+     - 11.3
+   * - after
+     - ff_hot
+     - 18
+     - 576 s
+     - 265 s
+     - -93.85
+     - 12.0
+
+Wall times are the bench's own, from its first ngspice run to its report, except at ss_cold before, where the run
+stopped and signoff's time is given. The per-phase reruns at tt had no timer on each run, so their core time is
+signoff's user time less the few seconds signoff itself takes. Under a heavier load (8 on eight cores) the new
+bench took 794 s of core time and 430 s at tt and 754 s and 436 s at ff_hot, with the secant search that came
+before the interpolation, so the load can move both figures by half. With reltol=1e-3 in the header, which the
+bench overrides only in its .noise of the bias lines, it read -94.05 dBc/Hz and 14.3 kHz at tt in 439 s of core
+time and 203 s. The bench's `minutes` is now 10, twice the slowest corner's 282 s through signoff.
+
+**Bias-line noise moves with the sequencer (open).** The pn bench's .noise of the bias lines runs at the DC
+operating point with FILT held at VDD. Without the sequencer in that run (GATE held high or low) the FM term's
+white part at tt read -98.23 dBc/Hz and its flicker part -111.93, against -95.26 and -118.07 with it, which would
+move pn_1mhz_dbc from -94.07 to about -96.0 dBc/Hz. The two operating points differ by less than 1 mV on every
+node outside the clock path. Without the sequencer the converter's input pair (MA1, MA2) adds noise on VBNR and
+VBPR and the filter resistors' share falls 2.6-fold, and with it the input pair adds none. The tolerance moves it
+the same way: with reltol=1e-3 in the header the run read -98.40 and -112.41 dBc/Hz, and pn_1mhz_dbc -96.13
+instead of -94.07. The bench keeps the sequencer in this run, as it always had, and sets reltol=1e-4 in it
+whatever the header says. The cause is not found yet.
 
 **CLK swing read 105% of VDD.** The top bench took the swing from the peaks of CLK, which overshoot the rails on
 each edge. It now reads the levels at the middle of the high and low phases.

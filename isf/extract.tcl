@@ -5,9 +5,9 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 namespace eval extract {
     variable top spice/chrys.spice
     variable target 400e6
-    # V(VCTRL) on VSS. 400 MHz lies at 0.24 to 0.36 V over the corners, and secant steps on settled
-    # orbits go on from the two grid points, within the reach, wherever it lies.
-    variable grid {0.25 0.35}
+    # V(VCTRL) on VSS. On the drawn circuit 400 MHz lies at 0.28 V at ff_hot, 0.36 V at tt and 0.42 V
+    # at ss_cold, and secant steps go on from the two orbits closest to it, within the reach.
+    variable grid {0.25 0.35 0.45}
     variable reach {0.05 0.75}
     variable search_steps 5
     # FILT rises 40 to 90 ns after EN, and the orbit needs 25 periods after it
@@ -16,6 +16,9 @@ namespace eval extract {
     variable charge_fraction 0.01
     variable test_charge 1e-15
     variable bias_step 0.01
+    # An offset disturbs the end of the filter chain, and the gain settles within 0.3% only about
+    # 18 periods later, so the frequencies come from periods 20 to 30.
+    variable gain_periods 30
     variable offset 1e6
     # normalised ISFs of the two charges must agree within this share of the peak
     variable linearity_tolerance 0.1
@@ -24,8 +27,8 @@ namespace eval extract {
     # middle 5.25 periods after the charge, as the earlier window of 3 to 7.5 periods had it.
     variable recovery_periods 4
     variable measure_periods 2
-    # phases that share one deck, one transient each
-    variable group_size 8
+    # phases whose copies share one transient
+    variable group_size 4
     variable jobs 3
     # time steps a period, at least
     variable steps 120
@@ -65,10 +68,12 @@ proc extract::is_mosfet {model} {
 # Bench
 
 # Builds one copy of the chip with its own bench sources. Options: control V(VCTRL),
-# enable edge|high, vbn and vbp series offsets at the ring, inject {charge time}, hold 1 for FILT high.
+# enable edge|high, vbn and vbp series offsets at the ring, inject {charge time}, hold 1 for FILT
+# high, sequencer 0 to leave the sequencer out with GATE high as well.
 proc extract::copy {tag args} {
     variable design
-    set options [dict merge {control 0.35 enable edge vbn 0 vbp 0 inject {} hold 0} $args]
+    set options [dict merge {control 0.35 enable edge vbn 0 vbp 0 inject {} hold 0 sequencer 1} $args]
+    set alone [expr {[dict get $options hold] && ![dict get $options sequencer]}]
     lassign [dict get $design top] ports body
     set bench [dict create]
     foreach port $ports {dict set bench $port "${tag}_$port"}
@@ -95,10 +100,13 @@ proc extract::copy {tag args} {
     lappend lines "c${tag}_load [dict get $bench [dict get $design clk]] 0 100f"
 
     # An operating point leaves the sequencer's counter in any state, so runs that start from one
-    # take FILT from a source at VDD and leave the sequencer's own pin open.
+    # take FILT from a source at VDD and leave the sequencer's own pin open. Transients from the
+    # stored orbit leave the sequencer out and take GATE from VDD as well, because the sequencer
+    # holds more than half of the chip's transistors and has no part in the ring.
     if {[dict get $options hold]} {
-        set filt [netlist::map_nodes filt $bench "${tag}_"]
-        lappend lines "v${tag}_filt $filt 0 dc {vdd}"
+        foreach net [expr {$alone ? [held] : {filt}}] {
+            lappend lines "v${tag}_$net [netlist::map_nodes $net $bench "${tag}_"] 0 dc {vdd}"
+        }
     }
 
     foreach line $body {
@@ -120,7 +128,8 @@ proc extract::copy {tag args} {
             }
         }
         if {$name eq [dict get $design sequencer instance] && [dict get $options hold]} {
-            lset mapped [dict get $design sequencer filt] "${tag}_filt_seq"
+            if {$alone} continue
+            lset mapped [lsearch -exact [dict get $design sequencer nodes] filt] "${tag}_filt_seq"
         }
         lappend lines [join [concat $instance $mapped $rest $parameters]]
     }
@@ -135,6 +144,12 @@ proc extract::copy {tag args} {
     return $lines
 }
 
+# Top-level nets that the sequencer drives into the rest of the chip
+proc extract::held {} {
+    variable design
+    return [dict get $design sequencer outputs]
+}
+
 # Bench net of a ring port in one copy
 proc extract::node {tag port} {
     variable design
@@ -144,7 +159,10 @@ proc extract::node {tag port} {
     return "${tag}_$net"
 }
 
-proc extract::deck {name title body control} {
+# Options go after the header, so they override its own. Transients use KLU, which takes a fifth
+# off a run of two copies and half off one of nine, and noise runs keep the default solver,
+# because KLU breaks .noise.
+proc extract::deck {name title body control {options {}}} {
     variable work
     set path [file join $work $name.sp]
     set channel [open $path w]
@@ -153,6 +171,7 @@ proc extract::deck {name title body control} {
     puts $channel ".include $::env(SIGNOFF_NETLIST)"
     puts $channel ".include $extract::top_cells"
     puts $channel ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+    if {[llength $options] > 0} {puts $channel ".options [join $options]"}
     puts $channel ".param vdd=$::env(SIGNOFF_VDD)"
     puts $channel "vsupply vdd 0 dc {vdd}"
     puts $channel [join $body \n]
@@ -362,16 +381,32 @@ proc extract::load_design {} {
         lassign [netlist::element $line] name nodes rest parameters
         switch -- [lindex $rest 0] {
             chrys_ring {lappend rings [dict create instance $name nets $nodes]}
-            chrys_seq {lappend sequencers [dict create instance $name filt [lsearch -exact $nodes filt]]}
+            chrys_seq {lappend sequencers [dict create instance $name nodes $nodes]}
         }
     }
     if {[llength $rings] != 1} {
         error "chrys instantiates chrys_ring [llength $rings] times, expected once"
     }
-    if {[llength $sequencers] != 1 || [dict get [lindex $sequencers 0] filt] < 0} {
+    if {[llength $sequencers] != 1 || "filt" ni [dict get [lindex $sequencers 0] nodes]} {
         error "chrys needs exactly one chrys_seq that drives FILT"
     }
-    dict set design sequencer [lindex $sequencers 0]
+    set sequencer [lindex $sequencers 0]
+    set used {}
+    foreach line $body {
+        if {[string index $line 0] eq "."} continue
+        lassign [netlist::element $line] name nodes
+        if {$name ne [dict get $sequencer instance]} {lappend used {*}$nodes}
+    }
+    dict set sequencer outputs [lmap net {gate filt} {
+        if {$net in [dict get $sequencer nodes] && $net in $used} {set net} else continue
+    }]
+    dict set sequencer alone [lmap net [dict get $sequencer nodes] {
+        if {$net ni $used || $net in [dict get $sequencer outputs]} {set net} else continue
+    }]
+    if {"filt" ni [dict get $sequencer outputs]} {
+        error "FILT of chrys_seq reaches no other block"
+    }
+    dict set design sequencer $sequencer
     set ring [lindex $rings 0]
     set ringports [lindex [dict get $library chrys_ring] 0]
     foreach port {p0 p1 p2 p3 n0 n1 n2 n3 vbn vbp vbd vdd vss} {
@@ -444,21 +479,32 @@ proc extract::orbit_deck {name control} {
     set commands [list "save [join $saves]" [format "tran %.4g %.4g 0 %.4g" $step $orbit_settle $step] \
         "set filetype=binary" "write $name.raw"]
     return [deck $name [format "* orbit with the filter engaged, V(VCTRL) = %.6f V" $control] \
-        [copy a control $control] $commands]
+        [copy a control $control] $commands klu]
 }
 
-# Frequency of a stored orbit from the periods after its own FILT has risen
+# Frequency of a stored orbit from the periods after its own FILT has risen. A slow orbit can
+# end too soon after FILT for the strict form (at ss_cold, 0.25 V gives 271 MHz and FILT at
+# 81 ns), so its mean period after FILT steers the search, and it is never the stored one.
 proc extract::orbit_frequency {name control} {
     variable filter_periods
     variable target
     set vectors [rawfile [file join $extract::work $name.raw]]
     set filter [filter_rise $vectors a]
-    set f [frequency $vectors a 1 [expr {$filter + $filter_periods / $target}]]
-    return [dict create name $name control $control frequency $f filter $filter]
+    set after [expr {$filter + $filter_periods / $target}]
+    set settled [expr {![catch {frequency $vectors a 1 $after} f]}]
+    if {!$settled} {
+        set crossings [isf::crossings [dict get $vectors time] [difference $vectors a p2 n2] 0.0 $after 0.05]
+        if {[llength $crossings] < 6} {
+            error [format "copy a makes %d crossings after %.1f ns at V(VCTRL) = %.4f V, 6 needed" \
+                [llength $crossings] [expr {$after * 1e9}] $control]
+        }
+        set f [expr {([llength $crossings] - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+    }
+    return [dict create name $name control $control frequency $f filter $filter settled $settled]
 }
 
 # Orbits at the grid's controls, then secant steps through the two orbits closest to 400 MHz,
-# until one lies within 0.2%
+# until one lies within 0.5%. That offset from 400 MHz alone moves the estimate by 0.04 dB.
 proc extract::search {} {
     variable grid
     variable reach
@@ -479,7 +525,11 @@ proc extract::search {} {
             list [expr {abs([dict get $orbit frequency] - $target)}] $orbit
         }]]
         lassign [lindex $ranked 0] miss best
-        if {$miss < 2e-3 * $target} {return $best}
+        if {$miss < 5e-3 * $target} {
+            if {[dict get $best settled]} {return $best}
+            error [format "the orbit at V(VCTRL) = %.4f V runs at %.2f MHz but has not settled within %.0f ns" \
+                [dict get $best control] [expr {[dict get $best frequency] / 1e6}] [expr {$extract::orbit_settle * 1e9}]]
+        }
         if {$step == $search_steps} break
         set second [lindex $ranked 1 1]
         set f0 [dict get $best frequency]
@@ -491,6 +541,10 @@ proc extract::search {} {
         set v0 [dict get $best control]
         set v1 [dict get $second control]
         set control [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        set closest [lmap pair [lrange $ranked 0 2] {lindex $pair 1}]
+        if {[llength $closest] == 3} {
+            set control [interpolate $closest $control]
+        }
         lassign $reach low high
         set control [expr {min(max($control, $low), $high)}]
         if {[lsearch -real -exact [lmap orbit $orbits {dict get $orbit control}] $control] >= 0} {
@@ -505,14 +559,37 @@ proc extract::search {} {
         [join [lmap orbit $orbits {format "%.4f V %.1f MHz" [dict get $orbit control] [expr {[dict get $orbit frequency] / 1e6}]}] ", "]]
 }
 
-# Node voltages of copy a at time t, as .ic lines for the given copies. FILT is left out,
-# because those copies hold it from a source.
+# Control for 400 MHz from three orbits by inverse quadratic interpolation, when their
+# frequencies rise with the control and bracket 400 MHz, else the fallback. The grid orbits at
+# ff_hot give 0.2839 V, and 400 MHz lies at 0.2840 V, where a secant step gave 401 MHz.
+proc extract::interpolate {orbits fallback} {
+    variable target
+    set points [lsort -real -index 0 [lmap orbit $orbits {
+        list [dict get $orbit control] [dict get $orbit frequency]
+    }]]
+    lassign $points first middle last
+    lassign $first v0 f0
+    lassign $middle v1 f1
+    lassign $last v2 f2
+    if {!($f0 < $f1 && $f1 < $f2 && $f0 < $target && $target < $f2)} {return $fallback}
+    set t $target
+    return [expr {$v0 * ($t - $f1) * ($t - $f2) / (($f0 - $f1) * ($f0 - $f2))
+                  + $v1 * ($t - $f0) * ($t - $f2) / (($f1 - $f0) * ($f1 - $f2))
+                  + $v2 * ($t - $f0) * ($t - $f1) / (($f2 - $f0) * ($f2 - $f1))}]
+}
+
+# Node voltages of copy a at time t, as .ic lines for the given held copies, which have no
+# sequencer and take FILT and GATE from sources
 proc extract::state {vectors t tags} {
+    variable design
+    set instance [dict get $design sequencer instance]
+    set inside "x?a_[string range $instance 1 end]\\."
+    set skipped [lmap net [dict get $design sequencer alone] {format a_%s $net}]
     set times [dict get $vectors time]
     set lines {}
     dict for {name values} $vectors {
-        if {$name eq "time" || $name eq "a_filt" || ![regexp {^(x?)a_(.*)$} $name -> prefix rest]} continue
-        if {[regexp {_(refsup|enb|vcs)$} $name]} continue
+        if {$name eq "time" || $name in $skipped || ![regexp {^(x?)a_(.*)$} $name -> prefix rest]} continue
+        if {[regexp {_(refsup|enb|vcs)$} $name] || [regexp "^$inside" $name]} continue
         set value [at $times $values $t]
         foreach tag $tags {
             lappend lines [format ".ic v(%s%s_%s)=%.6f" $prefix $tag $rest $value]
@@ -528,13 +605,13 @@ proc extract::kick_deck {vectors time control period} {
     variable test_charge
     set lead [expr {$lead_periods * $period}]
     set step [expr {$period / $extract::steps}]
-    set body [concat [copy a control $control enable high hold 1] \
-        [copy d control $control enable high hold 1 inject [list $test_charge $lead]] \
+    set body [concat [copy a control $control enable high hold 1 sequencer 0] \
+        [copy d control $control enable high hold 1 sequencer 0 inject [list $test_charge $lead]] \
         [state $vectors [expr {$time - $lead}] {a d}]]
     set saves [lmap tag {a d} {format "v(%s)" [node $tag p0]}]
     set commands [list "save [join $saves]" [format "tran %.4g %.4g 0 %.4g" $step [expr {$lead + 0.25 * $period}] $step] \
         "set filetype=binary" "write kick.raw"]
-    return [deck kick "* node capacitance from a test charge" $body $commands]
+    return [deck kick "* node capacitance from a test charge" $body $commands klu]
 }
 
 proc extract::kick_capacitance {period} {
@@ -548,37 +625,35 @@ proc extract::kick_capacitance {period} {
     return [expr {$test_charge / $jump}]
 }
 
-# Copies b and c run from EN with the VBNR and VBPR offsets, each in a deck of its own
-proc extract::offset_deck {tag pin control} {
-    variable orbit_settle
+# Copies b and c take the VBNR and VBPR offsets beside reference copy a, all from the orbit's state
+proc extract::gain_deck {vectors time control period} {
     variable bias_step
-    variable target
-    set step [expr {1.0 / $target / $extract::steps}]
-    set saves [lmap port {p0 n0 p2 n2} {format "v(%s)" [node $tag $port]}]
-    lappend saves "v(${tag}_filt)"
-    return [deck orbit_$tag "* bias sensitivity, $pin offset" [copy $tag control $control $pin $bias_step] \
-        [list "save [join $saves]" [format "tran %.4g %.4g 0 %.4g" $step $orbit_settle $step] \
-            "set filetype=binary" "write orbit_$tag.raw"]]
-}
-
-# df/dVBNR and df/dVBPR in Hz/V against the orbit's frequency, each from the periods after
-# the copy's own FILT has risen
-proc extract::gains {frequency} {
-    variable bias_step
-    variable filter_periods
-    variable target
-    set gains {}
-    foreach tag {b c} {
-        set vectors [rawfile [file join $extract::work orbit_$tag.raw]]
-        set after [expr {[filter_rise $vectors $tag] + $filter_periods / $target}]
-        lappend gains [expr {([frequency $vectors $tag 1 $after] - $frequency) / $bias_step}]
+    variable gain_periods
+    set body [concat [copy a control $control enable high hold 1 sequencer 0] \
+        [copy b control $control enable high hold 1 sequencer 0 vbn $bias_step] \
+        [copy c control $control enable high hold 1 sequencer 0 vbp $bias_step] \
+        [state $vectors $time {a b c}]]
+    set saves {}
+    foreach tag {a b c} {
+        foreach port {p2 n2} {lappend saves "v([node $tag $port])"}
     }
-    return $gains
+    set step [expr {$period / $extract::steps}]
+    return [deck gains "* bias sensitivity, VBNR and VBPR offsets" $body \
+        [list "save [join $saves]" [format "tran %.4g %.4g 0 %.4g" $step [expr {$gain_periods * $period}] $step] \
+            "set filetype=binary" "write gains.raw"] klu]
 }
 
-# One deck for several phases. Both copies start from the orbit's state a lead before the first
-# phase, and ngspice reruns the transient once a phase with copy b's charge moved to that phase,
-# because each further copy in a deck costs more to set up than the deck's whole transient.
+# df/dVBNR and df/dVBPR in Hz/V, each copy's last ten periods against the reference's
+proc extract::gains {} {
+    variable bias_step
+    set vectors [rawfile [file join $extract::work gains.raw]]
+    set f [frequency $vectors a 0]
+    return [lmap tag {b c} {expr {([frequency $vectors $tag 0] - $f) / $bias_step}}]
+}
+
+# One transient for several phases. A reference copy and one copy a phase start from the orbit's
+# state a lead before the first phase, and each phase's copy takes its charge at its own time. The
+# copies share every time step, so the reference is exact for each of them.
 proc extract::injection_deck {name vectors start phases control charge period} {
     variable lead_periods
     variable recovery_periods
@@ -586,44 +661,52 @@ proc extract::injection_deck {name vectors start phases control charge period} {
     set count $isf::samples
     set lead [expr {$lead_periods * $period}]
     set first [lindex $phases 0]
-    set body [concat [copy a control $control enable high hold 1] \
-        [copy b control $control enable high hold 1 inject [list $charge $lead]] \
-        [state $vectors [expr {$start + ($first + 0.5) * $period / $count - $lead}] {a b}]]
+    set body [copy a control $control enable high hold 1 sequencer 0]
+    set tags {}
+    foreach k $phases {
+        set charged [expr {$lead + ($k - $first) * $period / $count}]
+        lappend body {*}[copy k$k control $control enable high hold 1 sequencer 0 inject [list $charge $charged]]
+        lappend tags k$k
+    }
+    lappend body {*}[state $vectors [expr {$start + ($first + 0.5) * $period / $count - $lead}] [concat a $tags]]
     set saves {}
-    foreach tag {a b} {
+    foreach tag [concat a $tags] {
         foreach port {p2 n2} {lappend saves "v([node $tag $port])"}
     }
     set step [expr {$period / $extract::steps}]
-    set width 10e-12
-    set commands [list "save [join $saves]" "set filetype=binary"]
-    foreach k $phases {
-        set charged [expr {$lead + ($k - $first) * $period / $count}]
-        set stop [expr {$charged + ($recovery_periods + $measure_periods + 0.5) * $period}]
-        lappend commands [format "alter @ib_inj\[pulse\] = \[ 0 %.6e %.6e 2e-12 2e-12 8e-12 1 \]" \
-                [expr {$charge / $width}] [expr {$charged - $width / 2.0 - 1e-12}]] \
-            [format "tran %.4g %.4g 0 %.4g" $step $stop $step] "write ${name}_$k.raw"
-    }
-    return [deck $name "* charge injection at phases [join $phases {, }]" $body $commands]
+    set stop [expr {$charged + ($recovery_periods + $measure_periods + 0.5) * $period}]
+    set commands [list "save [join $saves]" [format "tran %.4g %.4g 0 %.4g" $step $stop $step] \
+        "set filetype=binary" "write $name.raw"]
+    return [deck $name "* charge injection at phases [join $phases {, }]" $body $commands klu]
 }
 
-# Phase shift of the injected copy against the reference at each phase of a deck, in radians,
-# from the crossings after the charge has recovered
+# Phase shift of each phase's copy against the reference, in radians, from the crossings between
+# the recovery and the end of its own window
 proc extract::injection_shifts {name phases period} {
     variable lead_periods
     variable recovery_periods
+    variable measure_periods
     set count $isf::samples
+    set vectors [rawfile [file join $extract::work $name.raw]]
+    set times [dict get $vectors time]
+    set reference [difference $vectors a p2 n2]
     set shifts {}
     foreach k $phases {
-        set vectors [rawfile [file join $extract::work ${name}_$k.raw]]
-        set times [dict get $vectors time]
-        set after [expr {($lead_periods + $recovery_periods + ($k - [lindex $phases 0]) / double($count)) * $period}]
-        set reference [difference $vectors a p2 n2]
-        set perturbed [difference $vectors b p2 n2]
-        set rising [isf::phase_shift [isf::crossings $times $reference 0.0 $after] \
-            [isf::crossings $times $perturbed 0.0 $after] $period]
-        set falling [isf::phase_shift [isf::crossings $times [negate $reference] 0.0 $after] \
-            [isf::crossings $times [negate $perturbed] 0.0 $after] $period]
-        lappend shifts [expr {($rising + $falling) / 2.0}]
+        set charged [expr {($lead_periods + ($k - [lindex $phases 0]) / double($count)) * $period}]
+        set after [expr {$charged + $recovery_periods * $period}]
+        set before [expr {$charged + ($recovery_periods + $measure_periods + 0.5) * $period}]
+        set perturbed [difference $vectors k$k p2 n2]
+        set sum 0.0
+        foreach sign {1 -1} {
+            set values [expr {$sign > 0 ? $reference : [negate $reference]}]
+            set edges [lmap t [isf::crossings $times $values 0.0 $after] {
+                if {$t <= $before} {set t} else continue
+            }]
+            set values [expr {$sign > 0 ? $perturbed : [negate $perturbed]}]
+            set others [isf::crossings $times $values 0.0 [expr {$after - 0.5 * $period}]]
+            set sum [expr {$sum + [isf::phase_shift $edges $others $period]}]
+        }
+        lappend shifts [expr {$sum / 2.0}]
     }
     return $shifts
 }
@@ -767,7 +850,9 @@ proc extract::control_deck {control gain_vbn gain_vbp frequencies} {
     lappend body [format "efm2 fm fm1 %s 0 %.6e" [node a vbp] $gain_vbp]
     set commands [list "noise v(fm) va_ctl dec 5 [lindex $frequencies 0] [lindex $frequencies end] 1" \
         "setplot previous" "set wr_vecnames" "set wr_singlescale" "wrdata fm.txt all"]
-    return [deck control "* frequency noise from the bias lines" $body $commands]
+    # At reltol=1e-3 this run gave the FM term's white part at tt as -98.40 dBc/Hz against -95.25,
+    # near the -98.23 of a copy without the sequencer, so it keeps 1e-4 whatever the header says.
+    return [deck control "* frequency noise from the bias lines" $body $commands reltol=1e-4]
 }
 
 # Splits a .noise output written with every generator (wrdata with names, one scale) into
@@ -1044,14 +1129,14 @@ proc extract::main {argv} {
         lappend voltages $row
     }
 
-    # injections at 32 phases, beside the bias offsets and the device noise
+    # injections at 32 phases, beside the bias gains and the device noise
     set groups {}
     for {set k 0} {$k < $count} {incr k $group_size} {
         set phases {}
         for {set j $k} {$j < min($k + $group_size, $count)} {incr j} {lappend phases $j}
         lappend groups $phases
     }
-    set decks [list [offset_deck b vbn $control] [offset_deck c vbp $control]]
+    set decks [list [gain_deck $vectors [expr {$end - $period}] $control $period]]
     foreach phases $groups {
         lappend decks [injection_deck inject_[lindex $phases 0] $vectors $start $phases $control $charge $period]
     }
@@ -1064,16 +1149,25 @@ proc extract::main {argv} {
         }
     }
     isf::check $gamma "ISF of P0"
-    lassign [gains $f] gain_vbn gain_vbp
+    lassign [gains] gain_vbn gain_vbp
     set noise [device_noise $stage $count]
 
     # linearity at half the charge, at the four largest samples, beside the bias-line noise
     set ranked [lsort -real -decreasing -index 1 [lmap k [lsearch -all $gamma *] {list $k [expr {abs([lindex $gamma $k])}]}]]
     set picked [lsort -integer [lmap pair [lrange $ranked 0 3] {lindex $pair 0}]]
-    simulate [list [injection_deck half $vectors $start $picked $control [expr {$charge / 2.0}] $period] \
-        [control_deck $control $gain_vbn $gain_vbp $frequencies]]
+    set pairs [list [lrange $picked 0 1] [lrange $picked 2 3]]
+    set decks [list [control_deck $control $gain_vbn $gain_vbp $frequencies]]
+    foreach phases $pairs {
+        lappend decks [injection_deck half_[lindex $phases 0] $vectors $start $phases $control [expr {$charge / 2.0}] $period]
+    }
+    simulate $decks
     set reference [lmap k $picked {lindex $gamma $k}]
-    set halved [lmap shift [injection_shifts half $picked $period] {expr {$shift * $qmax / ($charge / 2.0)}}]
+    set halved {}
+    foreach phases $pairs {
+        foreach shift [injection_shifts half_[lindex $phases 0] $phases $period] {
+            lappend halved [expr {$shift * $qmax / ($charge / 2.0)}]
+        }
+    }
     set linearity [isf::linearity $reference $halved $linearity_tolerance]
     lassign [generators [file join $work fm.txt]] fm_white fm_flicker
 

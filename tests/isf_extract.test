@@ -145,8 +145,15 @@ test old-ports {the top level without READY is refused} -body {
     set extract::work $::scratch
     extract::load_design
 } -returnCodes error -match glob -result {*expected VDD VSS EN IREF VCTRL CLK READY}
-test state-copies {stored voltages of copy a start copy b, FILT left to its source} {
-    set vectors [dict create time {0 1e-9} a_p0 {0.8 1.0} xa_ring.xstage0.tail {0.2 0.4} a_enb {0 0} a_filt {1.8 1.8}]
+test copy-alone {a copy without the sequencer holds FILT and leaves no sequencer net behind} {
+    design isf_top.spice
+    set lines [extract::copy b control 0.42 enable high hold 1 sequencer 0]
+    list [lsearch -inline $lines vb_filt*] [llength [lsearch -all $lines xb_seq*]] [extract::held]
+} {{vb_filt b_filt 0 dc {vdd}} 0 filt}
+test state-copies {stored voltages of copy a start copy b, the sequencer's nets left out} {
+    design isf_top.spice
+    set vectors [dict create time {0 1e-9} a_p0 {0.8 1.0} xa_ring.xstage0.tail {0.2 0.4} a_enb {0 0} \
+        a_filt {1.8 1.8} a_ready {0 1.8} xa_seq.bit0 {0 1.8}]
     extract::state $vectors 0.5e-9 {a b}
 } {{.ic v(a_p0)=0.900000} {.ic v(b_p0)=0.900000} {.ic v(xa_ring.xstage0.tail)=0.300000} {.ic v(xb_ring.xstage0.tail)=0.300000}}
 
@@ -248,6 +255,15 @@ test filter-late {a run that ends too soon after FILT is refused} -body {
     set vectors [extract::rawfile $path]
     extract::frequency $vectors a 1 [expr {[extract::filter_rise $vectors a] + 4 * 2.5e-9}]
 } -returnCodes error -match glob -result {copy a makes 14 crossings after 105.1 ns, 21 needed}
+test orbit-short {an orbit that ends too soon after FILT steers the search and is marked unsettled} {
+    design isf_top.spice
+    set extract::work $scratch
+    orbit_raw [file join $scratch orbit_short.raw] 50e-9 95e-9
+    orbit_raw [file join $scratch orbit_long.raw] 50e-9
+    set short [extract::orbit_frequency orbit_short 0.3]
+    set long [extract::orbit_frequency orbit_long 0.3]
+    list [dict get $short settled] [expr {abs([dict get $short frequency] / 400e6 - 1.0) < 1e-3}] [dict get $long settled]
+} {0 1 1}
 
 # Frequency noise of the bias lines and the corner
 proc ring_terms {name} {
@@ -322,7 +338,7 @@ proc with_orbits {law body} {
     proc extract::orbit_frequency {name control} [format {
         lappend ::controls $control
         set f [expr {%s}]
-        return [dict create name $name control $control frequency $f filter 60e-9]
+        return [dict create name $name control $control frequency $f filter 60e-9 settled 1]
     } $law]
     set code [catch {uplevel 1 $body} result]
     lassign $saved body_s args_s body_f args_f body_d args_d
@@ -332,13 +348,30 @@ proc with_orbits {law body} {
     return -code $code $result
 }
 
-test search-secant {two grid orbits, then secant steps until one lies within 0.2%} {
-    with_orbits {200e6 + 1.2e9 * $control - 1e9 * ($control - 0.3)**2} {
+test search-secant {three grid orbits, then interpolated steps until one lies within 0.5%} {
+    with_orbits {100e6 + 1.2e9 * $control - 1e9 * ($control - 0.3)**2} {
         set orbit [extract::search]
-        list [expr {abs([dict get $orbit frequency] / 400e6 - 1.0) < 2e-3}] [lrange $::controls 0 1] \
-            [expr {[llength $::controls] <= 4}]
+        list [expr {abs([dict get $orbit frequency] / 400e6 - 1.0) < 5e-3}] [lrange $::controls 0 2] \
+            [expr {[llength $::controls] <= 5}]
     }
-} {1 {0.25 0.35} 1}
+} {1 {0.25 0.35 0.45} 1}
+test interpolate-grid {inverse quadratic interpolation on the ff_hot grid orbits} {
+    set orbits [lmap v {0.25 0.35 0.45} f {370.16e6 455.07e6 531.94e6} {dict create control $v frequency $f}]
+    format %.4f [extract::interpolate $orbits 0.5]
+} 0.2839
+test interpolate-outside {no bracket, so the secant's control stands} {
+    set orbits [lmap v {0.25 0.35 0.45} f {410e6 455e6 532e6} {dict create control $v frequency $f}]
+    extract::interpolate $orbits 0.2
+} 0.2
+test search-unsettled {an orbit at 400 MHz that has not settled stops the search} -body {
+    with_orbits {400e6 + 1e9 * ($control - 0.35)} {
+        proc extract::orbit_frequency {name control} {
+            return [dict create name $name control $control frequency [expr {400e6 + 1e9 * ($control - 0.35)}] \
+                filter 60e-9 settled 0]
+        }
+        extract::search
+    }
+} -returnCodes error -match glob -result {the orbit at V(VCTRL) = 0.3500 V runs at 400.00 MHz but has not settled*}
 test search-outside {400 MHz beyond the reach stops the search} -body {
     with_orbits {100e6 + 100e6 * $control} {extract::search}
 } -returnCodes error -match glob -result {400 MHz lies outside V(VCTRL) = 0.05 to 0.75 V}
@@ -366,7 +399,7 @@ proc copies_raw {path tags frequency delays {stop 40e-9}} {
     write_raw $path $names $columns
 }
 
-test injection-deck {both copies start from one state, and each phase reruns with the charge moved} {
+test injection-deck {a reference and one copy a phase share one transient, each copy charged at its own phase} {
     design isf_top.spice
     set saved [array get ::env PDK_ROOT]
     array set ::env [list SIGNOFF_HEADER [file join $cases isf_top.spice] PDK_ROOT /opt/pdk]
@@ -377,39 +410,47 @@ test injection-deck {both copies start from one state, and each phase reruns wit
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set starts [lmap {- start} [regexp -all -inline -line {^alter @ib_inj\[pulse\] = \[ 0 \S+ (\S+) } $text] {
+    set starts [lmap {- start} [regexp -all -inline -line {^ik\d+_inj 0 k\d+_p0 pulse\(0 \S+ (\S+) } $text] {
         format %.1f [expr {$start * 1e12}]
     }]
-    list [regexp -all -line {^\.ic v\((a|b)_p0\)=0\.500000$} $text] $starts \
-        [regexp -all -line {^tran } $text] [regexp {tran \S+ 1.68e-08 \S+ \S+\nwrite inject_0_3.raw} $text] \
-        [regexp -all -line {^i[ac]\S*_inj} $text]
-} {2 {306.5 384.6 462.8 540.9} 4 1 0}
-test injection-shifts {crossings of each phase's run against its reference after the charge has recovered} {
+    list [regexp -all -line {^\.ic v\((a|k\d+)_p0\)=0\.500000$} $text] $starts \
+        [regexp -all -line {^tran } $text] [regexp {tran \S+ 1.68e-08 \S+ \S+\n.*\nwrite inject_0.raw} $text] \
+        [regexp -all -line {^ia_inj} $text] [regexp -all -line {^\.options klu$} $text] [regexp -all -line {^xk\d+_seq} $text]
+} {5 {306.5 384.6 462.8 540.9} 1 1 0 1 0}
+test control-deck {the bias-line noise keeps the sequencer, the default solver and reltol=1e-4} {
+    design isf_top.spice
+    set saved [array get ::env PDK_ROOT]
+    array set ::env [list SIGNOFF_HEADER [file join $cases isf_top.spice] PDK_ROOT /opt/pdk]
+    set path [extract::control_deck 0.3 2.5e9 -0.7e9 {1e4 1e9}]
+    unset ::env(SIGNOFF_HEADER) ::env(PDK_ROOT)
+    array set ::env $saved
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^\.options reltol=1e-4$} $text] [regexp -all -line {klu} $text] \
+        [regexp -all -line {^xa_seq } $text] [regexp -all -line {^va_filt a_filt 0} $text]
+} {1 0 1 1}
+test injection-shifts {crossings of each phase's copy against the reference after the charge has recovered} {
     design isf_top.spice
     set extract::work $scratch
-    copies_raw [file join $scratch inject_0_0.raw] {a b} 400e6 {0.0 -5e-12}
-    copies_raw [file join $scratch inject_0_1.raw] {a b} 400e6 {0.0 10e-12}
+    copies_raw [file join $scratch inject_0.raw] {a k0 k1} 400e6 {0.0 -5e-12 10e-12}
     lmap shift [extract::injection_shifts inject_0 {0 1} 2.5e-9] {format %.5f $shift}
 } [list [format %.5f [expr {2 * $pi * 5e-12 / 2.5e-9}]] [format %.5f [expr {-2 * $pi * 10e-12 / 2.5e-9}]]]
-test gains {VBNR and VBPR gains from the offset copies' own periods after FILT} {
+test gains {VBNR and VBPR gains from the offset copies' last periods against the reference's} {
     design isf_top.spice
     set extract::work $scratch
-    foreach tag {b c} f {390e6 404e6} {
-        set times {}
-        set p2 {}
-        set n2 {}
-        set filt {}
-        for {set k 0} {$k <= 16000} {incr k} {
-            set t [expr {$k * 10e-12}]
-            lappend times $t
-            lappend p2 [expr {0.9 + 0.4 * sin(2 * $::pi * $f * $t)}]
-            lappend n2 [expr {0.9 - 0.4 * sin(2 * $::pi * $f * $t)}]
-            lappend filt [expr {$t < 60e-9 ? 0.0 : 1.8}]
-        }
-        write_raw [file join $scratch orbit_$tag.raw] [list time v(${tag}_p2) v(${tag}_n2) v(${tag}_filt)] \
-            [list $times $p2 $n2 $filt]
+    set names {time}
+    set columns {}
+    set times {}
+    for {set k 0} {$k <= 4000} {incr k} {lappend times [expr {$k * 10e-12}]}
+    lappend columns $times
+    foreach tag {a b c} f {400e6 390e6 404e6} {
+        lappend names v(${tag}_p2) v(${tag}_n2)
+        lappend columns [lmap t $times {expr {0.9 + 0.4 * sin(2 * $::pi * $f * $t)}}] \
+            [lmap t $times {expr {0.9 - 0.4 * sin(2 * $::pi * $f * $t)}}]
     }
-    lmap gain [extract::gains 400e6] {format %.3g [expr {$gain / 1e9}]}
+    write_raw [file join $scratch gains.raw] $names $columns
+    lmap gain [extract::gains] {format %.3g [expr {$gain / 1e9}]}
 } {-1 0.4}
 
 # Command exit status

@@ -41,7 +41,7 @@ device. The other blocks run on their schematics. Corners are tt (1.80 V, 27 C),
 
 The figures below come from the CI run of commit 9d8d75d (`.ci/run` on a clean clone, 2026-12-25) for the
 span, startup, top and duty benches, and from `signoff sim` runs of single benches on the drawn circuit for the
-rest. The pm runs include RZ, the resistor in series with A2's capacitor. The stop, off and pn runs were made
+rest. The pm and pn runs include RZ, the resistor in series with A2's capacitor. The stop and off runs were made
 just before RZ went in. Rows that are not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -57,8 +57,8 @@ just before RZ went in. Rows that are not met stand in signoff/pending.
 | replica loop phase margin (deg) | at least 50 | 77.2 | 77.7 | 68.4 | met |
 | off current (uA) | at most 2 | | | 1.725 | met |
 | low-threshold devices blocking when off | 0 | | | 0 | met |
-| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -94.07 | | | met at tt |
-| 1/f^3 corner, estimate (kHz), stretch | at most 500 | 14.3 | | | met |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -94.07 | -95.35 | -93.85 | met |
+| 1/f^3 corner, estimate (kHz), stretch | at most 500 | 14.3 | 11.3 | 12.0 | met |
 | model error (%) | at most 3 | | | | not built |
 | ready counter and its flow | | | | | not built |
 
