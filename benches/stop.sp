@@ -1,7 +1,7 @@
 CHRYS stop: EN falls at eight phases of one CLK period
 .include ../spice/chrys.spice
 
-.param vctl=0.30
+.param vctl=0.35
 .csparam vctl={vctl}
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
@@ -35,51 +35,67 @@ let stuck = 0
 let phase = 0
 let period = 0
 let reference = 0
+let before = 0
+let spacing = 0
+let done = 0
 let width = 0
 let tstop = 0
 let tend = 0
 let stophigh = 1
 
-save v(clk) v(en)
+save v(clk) v(en) v(xchip.iclk)
 
-* three-step search on V(VCTRL), the last run gives the period and a reference edge
+* Search on V(VCTRL) over the ungated clock ICLK from 80 ns, once FILT has risen and
+* the period has settled at every corner, and stop within 1% or after three runs.
+* The last run also gives the reference edge, the fourth CLK rise, and the CLK period
+* just before it, which spaces the eight phases.
 let target = 400e6
-let gain = 0.7e9
+let gain = 0.75e9
 let vnow = vctl
 let vprev = 0
 let fprev = 0
 let step = 0
 let fnow = 0
-while step < 3
+while done = 0
   alter @vcs[dc] = vnow
-  tran 20p 100n
-  meas tran ta when v(clk)=$&vhalf rise=1 td=40n
-  meas tran tb when v(clk)=$&vhalf rise=5 td=40n
+  tran 20p 98n
+  meas tran ta when v(xchip.iclk)=$&vhalf rise=1 td=80n
+  meas tran tb when v(xchip.iclk)=$&vhalf rise=5 td=80n
   let fnow = 4/(tb - ta)
   let period = (tb - ta)/4
-  let reference = tb
-  if step > 0
-    if abs(vnow - vprev) > 2e-3
-      let gain = (fnow - fprev)/(vnow - vprev)
-    end
+  echo "search: V(VCTRL) = $&vnow f = $&fnow"
+  let step = step + 1
+  if abs(fnow - target) < 0.01*target
+    let done = 1
   end
-  let vprev = vnow
-  let fprev = fnow
-  if step < 2
+  if step > 2
+    let done = 1
+  end
+  if done = 0
+    if step > 1
+      if abs(vnow - vprev) > 2e-3
+        let gain = (fnow - fprev)/(vnow - vprev)
+      end
+    end
+    let vprev = vnow
+    let fprev = fnow
     let vnow = vnow + (target - fnow)/gain
   end
-  echo "search: V(VCTRL) = $&vprev f = $&fnow"
-  let step = step + 1
 end
+meas tran before when v(clk)=$&vhalf rise=3
+meas tran reference when v(clk)=$&vhalf rise=4
+let spacing = reference - before
 let period_ns = period*1e9
+let spacing_ns = spacing*1e9
 echo "period_ns = $&period_ns"
+echo "spacing_ns = $&spacing_ns"
 
 * The ring restarts the same way after every EN, so a later fall of EN
 * moves it along the CLK period.
 while phase < 8
-  let width = reference + phase*period/8 - 5.1e-9
+  let width = reference + phase*spacing/8 - 5.1e-9
   alter @venb[pulse] = [ $&vsupply 0 5e-9 1e-10 1e-10 $&width 1 ]
-  let tstop = width + 15e-9
+  let tstop = width + 8e-9
   tran 20p $&tstop
   meas tran tlast when v(clk)=$&vhalf rise=last
   let tend = tstop - 1e-10

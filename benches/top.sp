@@ -120,12 +120,23 @@ while k < count - 1
 end
 
 * period step across FILT: eight periods each side, one skipped at the switch
+* CLK opens only a few cycles before FILT, so this counts the ungated clock ICLK.
 let kf = 0
-while edges[kf] < tfilt
+let iedge = 0
+while iedge < tfilt
   let kf = kf + 1
+  meas tran iedge when v(xchip.iclk)=$&vhalf rise=$&kf
 end
-let tbefore = (edges[kf-2] - edges[kf-10])/8
-let tafter = (edges[kf+9] - edges[kf+1])/8
+let kb2 = kf - 2
+let kb10 = kf - 10
+let ka1 = kf + 1
+let ka9 = kf + 9
+meas tran tb2 when v(xchip.iclk)=$&vhalf rise=$&kb2
+meas tran tb10 when v(xchip.iclk)=$&vhalf rise=$&kb10
+meas tran ta1 when v(xchip.iclk)=$&vhalf rise=$&ka1
+meas tran ta9 when v(xchip.iclk)=$&vhalf rise=$&ka9
+let tbefore = (tb2 - tb10)/8
+let tafter = (ta9 - ta1)/8
 let filt_step = 100*abs(tafter - tbefore)/tbefore
 
 * VBNR within 1% of its settled value

@@ -35,8 +35,8 @@ Blocks
        makes ENL and passes GATE
    * - Sequencer
      - chrys_seq
-     - kit cells: a clear synchroniser, a counter on the internal clock that raises GATE after 2 cycles, FILT
-       after 16 and READY after 32, and a supply-level detector that holds the clear while VDD is low
+     - kit cells: a clear synchroniser, a counter on the internal clock that raises GATE at edge 8, FILT
+       at 16 and READY at 32, and a supply-level detector that holds the clear while VDD is low
    * - Driver
      - chrys_driver
      - tapered inverters into 100 fF
@@ -101,20 +101,29 @@ Power-down and the clock gate
 -----------------------------
 
 When EN is low the mirror's series switches open, VBN and VBNR are clamped to VSS and VBP and VBPR to VDD, VCI and
-IOTA sit at VDD, A2's common sources go to VSS, the OTA's common sources go to VDD and its output mirrors lose
-their supply through a header whose far side is grounded, and DCLK is held low. No low-threshold device then holds
-more than 0.1 V between drain and source (off bench). The OTA's diode loads stay on VDD, so at EN nothing inside
-the OTA jumps from one rail to the other; the first arrangement, with a header over the whole OTA, kicked REP to
-2.28 V and VCI to 2.21 V on a 1.80 V supply through the pair's gate capacitance. EN reaches the mirror and the bias
-only through the converter's clock-gating latch, which is transparent while the internal clock and its delayed
-copy are both low, so a falling EN never cuts a CLK pulse short. The sequencer opens the gate after two cycles of
-the internal clock, so the first CLK pulse is a whole one.
+IOTA sit at VDD, A2's common sources go to VSS, the OTA's common sources go to VDD and its output mirrors lose their
+supply through a header whose far side is grounded, and DCLK is held low. No low-threshold device then holds more
+than 0.1 V between drain and source (off bench). The OTA's diode loads stay on VDD, so at EN nothing inside the OTA
+jumps from one rail to the other; the first arrangement, with a header over the whole OTA, kicked REP to 2.28 V and
+VCI to 2.21 V on a 1.80 V supply through the pair's gate capacitance. EN reaches the mirror and the bias only
+through the converter's clock-gating latch, which is transparent while the internal clock CKA and its delayed copy
+CKB are both low. GATE passes a second latch on the same enable. DCLK is CKB AND GATEL, and GATEL is high only while
+both latches hold a high input, so the gate's enable changes only while CKB is low. CKB follows CKA through eight
+inverters (180 ps at ff_hot), which leaves time for a latch output that changes just as the latches close. The
+enable latch also pulls CKA low as soon as EN passes, and that can shorten CKA, but then GATEL is already low and
+the short pulse never reaches DCLK. For example, with EN falling 7 ps after CKA rises at ff_hot, GATEL falls 60 ps
+before CKB rises and no pulse leaves, and with EN 17 ps after CKA the pulse leaves whole. The sequencer opens the
+gate at edge 8 of the internal clock, so the first CLK pulse is a whole one and comes after the clock's fast first
+cycles.
 
 Start-up sequencer
 ------------------
 
 The sequencer counts rising edges of the internal clock ICLK and raises its outputs in turn. All three are cleared
-while ENL is low or the supply detector holds the clear.
+while ENL is low or the supply detector holds the clear. For the first 15 to 20 ns after the ring starts, VBP is
+still falling from VDD and the clock runs up to 20% fast, so at 400 MHz the first cycles have phases of 0.9 to 1.1
+ns. GATE waits for edge 8, and from edge 9 on every phase at tt and ss_cold is at least 1.17 ns (stop bench). At
+ff_hot the high phase reads 1.101 ns there, because the clock also runs 5.5% fast until FILT rises.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +132,8 @@ while ENL is low or the supply detector holds the clear.
      - Rises at ICLK edge
      - Purpose
    * - GATE
-     - 2
-     - opens the clock gate, so CLK starts with a whole pulse
+     - 8
+     - opens the clock gate, so CLK starts with a whole pulse at edge 9
    * - FILT
      - 16
      - engages the gear-shift filter once the replica loop has settled
@@ -134,9 +143,11 @@ while ENL is low or the supply detector holds the clear.
 
 The clear is released through two kit flops on ICLK, because the first ICLK edge can fall inside a flop's recovery
 time (0.68 ns at ss, -40 C), and a late release then costs one cycle rather than a wrong count. The counter is a
-four-bit ripple counter whose second bit is set while cleared, so it stands at 2 when GATE rises and wraps at edges
-16 and 32. FILT and READY are flops clocked by the wrap. Once READY is high the first bit is held cleared and
-only the two clear flops still see ICLK.
+four-bit ripple counter whose second bit is set while cleared, so it stands at 2 when the clear flops release it
+(ARM) and wraps at edges 16 and 32. FILT and READY are flops clocked by the wrap. GATE is a flop on ICLK whose input
+is high once the count reaches 7 and holds itself high after that, so it rises at edge 8. The count reaches 7 by a
+change of the first bit alone, so that input settles one flop delay after edge 7. Once READY is high the first bit
+is held cleared and only the clear and GATE flops still see ICLK.
 
 The supply detector clears the sequencer during a supply ramp with EN high, where ENL alone would let it count
 at a supply too low for the loops. A standard-threshold NMOS (W = 1.2 um, L = 4 um) looks at a poly divider at 0.66

@@ -109,10 +109,11 @@ fast end.
 Shrinking A2's PMOS mirror to 24/0.5 and 48/0.5 um removed the undershoot but approached from the slow side more
 slowly (1.5% off at 50 ns at ff_hot) and moved the slow end at ff, 85 C to 298 MHz. The row stays open.
 
-**Clock overshoot after EN (open).** For a few cycles after EN the clock runs up to 20% fast (2.05 ns periods at
+**Clock overshoot after EN.** For a few cycles after EN the clock runs up to 20% fast (2.05 ns periods at
 400 MHz at tt), so the wake rows read 1.043 ns high and 1.093 ns low against 1.125 (stop bench). VBP starts at VDD
 and lags VBN by about 7 ns. Parking VBPR at VSS with the VBP bypass open while EN is low (scratch run) made the
-clock fast for longer instead (1.55 ns periods at 15 ns), and was not kept.
+clock fast for longer instead (1.55 ns periods at 15 ns), and was not kept. The sequencer now holds the clock
+gate closed through most of these cycles (Converter and driver, "Short CLK phases for several cycles after EN").
 
 **OTA headroom at ss_cold (open).** At the fast end at ss, 1.62 V, -40 C VCI is 0.65 V and the low-threshold
 pair's common source sits at 29 to 44 mV, so its tails run in triode. Doubling the pair to 64/0.5 um moved it to
@@ -184,10 +185,20 @@ with low R, so the release sat at 1.61 V (DC sweep of the sequencer alone), and 
 which held SUPOK low. At W = 1.2 um the release lies at 1.20 to 1.50 V over the corners and crossings, and a
 scratch copy of the ramp run at that crossing raised GATE at 0.98 us.
 
-**Two new misses in the CI run of 9d8d75d (open).** The stop bench saw a 0.097 ns CLK pulse when EN fell at
-ff_hot, against at least 1.125 ns. The pn bench stopped at tt, because the copy that takes the test charge had
-drifted 0.22 V from its twin before the kick. The stop bench's pulse has not been analysed yet. The pn bench now
-starts both copies of the test charge from the stored orbit's state (Benches), and it ran at every corner.
+**Two new misses in the CI run of 9d8d75d.** The stop bench saw a 0.097 ns CLK pulse when EN fell at
+ff_hot, against at least 1.125 ns (Converter and driver, "Runt on CLK when EN fell as the clock rose"). The pn
+bench stopped at tt, because the copy that takes the test charge had drifted 0.22 V from its twin before the
+kick. The pn bench now starts both copies of the test charge from the stored orbit's state (Benches), and it
+ran at every corner.
+
+**Ring start after EN varies between runs at tt (open).** With GATE at edge 8 the top bench at tt read 41.8 ns
+to settle against at most 40, FILT at 58.0 ns and 158 mV past a rail (signoff sim), where the same bench on the
+previous sequencer and clock gate read 10.87 ns, as in the CI run. In the new run CLK opened at 44.5 ns, because
+the ring sat still for about 20 ns after EN: a scratch copy at the same control keeps ICLK high from 8.2 to
+28.3 ns, with EN rising at 5.1 ns. The previous circuit does the same in that copy (8.2 to 28.2 ns), so the
+start time depends on the run and not on the clock gate. Once the ring starts late, the periods stay outside 1%
+until about 47 ns, so the previous gate would read about the same there. With EN low the ring nodes sit at VDD
+with P equal to N, so the start rests on small asymmetries. Not analysed yet.
 
 Converter and driver
 --------------------
@@ -222,6 +233,32 @@ although the ring ran with 0.97 V of differential swing. Each converter half ran
 45.9% before) and 5.90 mW at tt against 5.75. The same change closed the duty spread over mismatch: 20 samples
 at tt read 47.83 to 53.33% (duty bench), against 44.88 to 54.45% before, so the starved converter was the
 source of that spread. Tails of 3/0.5 um left 57.1% at 750 MHz.
+
+**Runt on CLK when EN fell as the clock rose.** The stop bench read a 0.097 ns CLK pulse at ff_hot (CI run of
+9d8d75d). It came at the eighth phase, where EN fell 10 ps before CKA rose. The enable latch stays transparent
+until LEN falls, 68 ps after CKA, so EN still passed. ENLB rose 60 ps after CKA and pulled CKA low again through
+MNG2 40 ps later, and CKB copied that 100 ps pulse into DCLK, since GATEL kept its value until the next low phase.
+The latched EN now gates DCLK as well: GATEL is NOR(GATELB, ENGB), where ENGB is a light inverter on the latch node
+X. The CKA to CKB delay is eight inverters instead of four (180 ps against 104 ps at ff_hot), because with four CKB
+rose only 35 ps after LEN fell. A first version took ENLB into the NOR, and with EN 11 ps after CKA at ff_hot GATEL
+fell 3 ps after CKB rose, because ENLB carries most of the converter's off switches. With ENGB and EN 7 ps after
+CKA it falls 60 ps before, and for EN 17 ps or more after CKA the pulse leaves whole (scratch copies of the stop
+bench at ff_hot, EN stepped by 10 ps around one edge).
+
+**Short CLK phases for several cycles after EN (open at ff_hot).** With GATE at ICLK edge 2 the first CLK pulses at
+400 MHz had phases of 0.94 ns (high, ff_hot), 0.95 ns (low, tt) and 0.92 ns (low, ss_cold), and the phases stayed
+under 1.125 ns up to ICLK edge 8 at ff_hot and 6 at tt and ss_cold (scratch copies of the stop bench's first run,
+at V(VCTRL) = 0.362, 0.421 and 0.257 V). GATE is now a flop of its own that rises at edge 8, once the counter has
+reached 7, so the first CLK pulse comes with edge 9. The counter, FILT and READY still count from the clear flops
+(ARM), so the gear shift and READY keep their edges. The stop bench, which now sets 400 MHz on the settled clock,
+reads 1.259 and 1.211 ns at tt, 1.279 and 1.185 ns at ss_cold, and 1.145 ns low but 1.101 ns high at ff_hot. At
+ff_hot the clock before FILT runs 5.5% faster than after it (2.37 ns periods where the settled clock has 2.50), on
+top of the overshoot. Scaled from a scratch run at a lower control, the first pulse with 1.125 ns high would come
+with edge 11. Each edge costs about 7 ns at the slow end at ss_cold, where the first whole CLK cycle now comes 90.4
+ns after EN (startup bench) against at most 100. A first try with GATE at edge 9 put it at 97.7 ns in a scratch
+run, and by that run's edges edge 11 would put it near 104 ns. A delay from an RC was not tried, because R and C
+move it 1.6 times over the corners. Long enough at ff_hot (35 ns from EN), it would hold CLK until 56 ns at
+ss_cold, past the 51.6 ns that the settle row reads there. The row stays open until the step at FILT is found.
 
 Phase noise
 -----------
@@ -379,3 +416,19 @@ whatever the header says. The cause is not found yet.
 
 **CLK swing read 105% of VDD.** The top bench took the swing from the peaks of CLK, which overshoot the rails on
 each edge. It now reads the levels at the middle of the high and low phases.
+
+**Stop bench searched on the clock's first cycles.** The bench set 400 MHz from the four CLK periods after 40 ns,
+in three 100 ns runs, and each of its eight stop runs went on 10 ns past the fall of EN, about 790 ns of simulation
+a corner (5 min 3 s at ff_hot). At ss_cold the ring starts about 30 ns after EN, so that window held the fast first
+cycles. Read on ICLK, the same window took the search to V(VCTRL) = 0.29 V, where the settled clock runs near 300
+MHz, and the CLK phases read 1.6 to 1.7 ns. The search now counts ICLK from 80 ns, after FILT at every corner,
+starts from 0.35 V with a gain of 0.75 GHz/V and stops within 1% or after three runs of 98 ns, and it lands within
+1% of the top bench's controls (0.363, 0.417 and 0.284 V against 0.362, 0.421 and 0.282). The stop runs start from
+the fourth CLK rise, step by the CLK period just before it, and end 3 ns after EN falls. That is about 640 to 710
+ns a corner, and the bench took 4 min 36 s at tt, 3 min 57 s at ss_cold and 4 min 55 s at ff_hot. Starting the stop
+runs at the second CLK rise would save another 40 ns, but the last pulse then falls in the overshoot after EN and
+read 1.135 ns at ff_hot, so the stop row would measure the wake as well.
+
+**Top bench voided at tt by the later GATE.** The period step across FILT took eight CLK periods before FILT, and
+with GATE at ICLK edge 8 and FILT at edge 16 there are only seven, so ngspice stopped on a negative index. The step
+now counts the ungated clock ICLK, which has run since the ring started.

@@ -28,12 +28,13 @@ T {MPG1 and MPG2 (2.0/0.15) are in series, and their width
 sets the duty cycle by 3.4% per um (duty bench).
 MNG1 (0.42/0.15) keeps the load on OA light,
 and MNG2 (0.42/0.15) holds the clock low when off} -200 580 0 0 0.2 0.2 {}
-T {MP3 to MP6 (1.0/0.15) and MN3 to MN6 (0.42/0.15)
-delay CKB behind CKA, so the latches
-close before CKB rises} 360 580 0 0 0.2 0.2 {}
+T {MP3 to MP10 (1.0/0.15) and MN3 to MN10 (0.42/0.15)
+delay CKB behind CKA by eight inverters, so a latch
+output that changes just as LEN falls still settles
+before CKB rises. Four left about 35 ps at ff_hot} 360 580 0 0 0.2 0.2 {}
 T {The series NMOS MNAND1 and MNAND2 (0.84/0.15) are
 twice the single width, so the edges of the NAND match.
-MPOUT (2.0/0.15) and MNOUT (0.84/0.15) drive DCLK} 1040 580 0 0 0.2 0.2 {}
+MPOUT (2.0/0.15) and MNOUT (0.84/0.15) drive DCLK} 1680 580 0 0 0.2 0.2 {}
 T {sequencer clock buffer} -200 1520 0 0 0.3 0.3 {}
 T {The buffer (1.0 and 0.42 um, then 2.0 and 0.84 um wide)
 keeps the sequencer clock pins off CKA, which carries
@@ -48,9 +49,14 @@ size (0.42/0.15), MPX and MNX are 1 and 0.42 um wide.
 MPENL (2/0.15) and MNENL (0.84/0.15) drive ENL
 to the mirror, bias and sequencer} 1200 1580 0 0 0.2 0.2 {}
 T {gate latch} 2800 1520 0 0 0.3 0.3 {}
-T {Sizes as in the enable latch, except MPGATEL (1/0.15)
-and MNGATEL (0.42/0.15). GATE passes only while
-the clock is low} 2800 1580 0 0 0.2 0.2 {}
+T {Sizes as in the enable latch. GATE passes only while
+the clock is low. The output stage is a NOR with ENGB,
+so the latched EN gates DCLK as well. ENLB pulls CKA
+low as soon as EN passes, and without it a fall of EN
+just before CKA rose left a 0.1 ns pulse on CLK.
+MPGATEEN and MPGATEL (2/0.15) are in series.
+MPENG and MNENG (1 and 0.42/0.15) copy ENLB from X
+onto a light node, because ENLB itself is slow} 2800 1580 0 0 0.2 0.2 {}
 C {ipin.sym} 60 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} 1940 100 0 1 {name=p2 lab=INN}
 C {ipin.sym} -640 -200 0 0 {name=p3 lab=ID2S}
@@ -58,7 +64,7 @@ C {ipin.sym} 1200 1980 0 0 {name=p4 lab=EN}
 C {ipin.sym} 2800 1980 0 0 {name=p5 lab=GATE}
 C {opin.sym} 2660 2040 0 0 {name=p6 lab=ENL}
 C {opin.sym} 300 2040 0 0 {name=p7 lab=ICLK}
-C {opin.sym} 1540 1040 0 0 {name=p8 lab=DCLK}
+C {opin.sym} 2180 1040 0 0 {name=p8 lab=DCLK}
 C {opin.sym} -60 80 0 0 {name=p9 lab=VBD}
 C {iopin.sym} -680 -400 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -680 320 0 1 {name=p11 lab=VSS}
@@ -188,24 +194,6 @@ N 940 200 1000 200 {lab=ENL}
 N 1000 200 1060 200 {lab=ENL}
 N 460 -150 900 -150 {lab=OA}
 N 1100 -150 1540 -150 {lab=OB}
-N -200 700 20 700 {lab=VDD}
-N 20 700 420 700 {lab=VDD}
-N 420 700 580 700 {lab=VDD}
-N 580 700 740 700 {lab=VDD}
-N 740 700 900 700 {lab=VDD}
-N 900 700 1140 700 {lab=VDD}
-N 1140 700 1300 700 {lab=VDD}
-N 1300 700 1460 700 {lab=VDD}
-N 1460 700 1600 700 {lab=VDD}
-N -200 1320 20 1320 {lab=VSS}
-N 20 1320 220 1320 {lab=VSS}
-N 220 1320 420 1320 {lab=VSS}
-N 420 1320 580 1320 {lab=VSS}
-N 580 1320 740 1320 {lab=VSS}
-N 740 1320 900 1320 {lab=VSS}
-N 900 1320 1140 1320 {lab=VSS}
-N 1140 1320 1460 1320 {lab=VSS}
-N 1460 1320 1600 1320 {lab=VSS}
 N 20 700 20 770 {lab=VDD}
 N 20 770 20 800 {lab=VDD}
 N 20 1230 20 1320 {lab=VSS}
@@ -264,45 +252,43 @@ N 900 700 900 850 {lab=VDD}
 N 900 850 900 880 {lab=VDD}
 N 900 1230 900 1320 {lab=VSS}
 N 900 1200 900 1230 {lab=VSS}
-N 900 910 900 1040 {lab=CKB}
-N 900 1040 900 1170 {lab=CKB}
+N 900 910 900 1040 {lab=CK6}
+N 900 1040 900 1170 {lab=CK6}
 N 840 880 840 1040 {lab=CK5}
 N 840 1040 840 1200 {lab=CK5}
 N 840 880 860 880 {lab=CK5}
 N 840 1200 860 1200 {lab=CK5}
 N 740 1040 790 1040 {lab=CK5}
 N 790 1040 840 1040 {lab=CK5}
-N 1140 700 1140 850 {lab=VDD}
-N 1140 850 1140 880 {lab=VDD}
-N 1300 700 1300 850 {lab=VDD}
-N 1300 850 1300 880 {lab=VDD}
-N 1140 1270 1140 1320 {lab=VSS}
-N 1140 1240 1140 1270 {lab=VSS}
-N 1140 910 1140 960 {lab=DCLKB}
-N 1140 960 1300 960 {lab=DCLKB}
-N 1300 910 1300 960 {lab=DCLKB}
-N 1140 960 1140 1090 {lab=DCLKB}
-N 1140 1150 1140 1180 {lab=NANDM}
-N 1140 1180 1140 1210 {lab=NANDM}
-N 1080 880 1080 1040 {lab=CKB}
-N 1080 1040 1080 1120 {lab=CKB}
-N 1080 880 1100 880 {lab=CKB}
-N 1080 1120 1100 1120 {lab=CKB}
-N 900 1040 1020 1040 {lab=CKB}
-N 1020 1040 1080 1040 {lab=CKB}
-N 1460 700 1460 850 {lab=VDD}
-N 1460 850 1460 880 {lab=VDD}
-N 1460 1230 1460 1320 {lab=VSS}
-N 1460 1200 1460 1230 {lab=VSS}
-N 1460 910 1460 1040 {lab=DCLK}
-N 1460 1040 1460 1170 {lab=DCLK}
-N 1400 880 1400 960 {lab=DCLKB}
-N 1400 960 1400 1200 {lab=DCLKB}
-N 1400 880 1420 880 {lab=DCLKB}
-N 1400 1200 1420 1200 {lab=DCLKB}
-N 1300 960 1350 960 {lab=DCLKB}
-N 1350 960 1400 960 {lab=DCLKB}
-N 1460 1040 1540 1040 {lab=DCLK}
+N 1780 700 1780 850 {lab=VDD}
+N 1780 850 1780 880 {lab=VDD}
+N 1940 700 1940 850 {lab=VDD}
+N 1940 850 1940 880 {lab=VDD}
+N 1780 1270 1780 1320 {lab=VSS}
+N 1780 1240 1780 1270 {lab=VSS}
+N 1780 910 1780 960 {lab=DCLKB}
+N 1780 960 1940 960 {lab=DCLKB}
+N 1940 910 1940 960 {lab=DCLKB}
+N 1780 960 1780 1090 {lab=DCLKB}
+N 1780 1150 1780 1180 {lab=NANDM}
+N 1780 1180 1780 1210 {lab=NANDM}
+N 1720 880 1720 1040 {lab=CKB}
+N 1720 1040 1720 1120 {lab=CKB}
+N 1720 880 1740 880 {lab=CKB}
+N 1720 1120 1740 1120 {lab=CKB}
+N 2100 700 2100 850 {lab=VDD}
+N 2100 850 2100 880 {lab=VDD}
+N 2100 1230 2100 1320 {lab=VSS}
+N 2100 1200 2100 1230 {lab=VSS}
+N 2100 910 2100 1040 {lab=DCLK}
+N 2100 1040 2100 1170 {lab=DCLK}
+N 2040 880 2040 960 {lab=DCLKB}
+N 2040 960 2040 1200 {lab=DCLKB}
+N 2040 880 2060 880 {lab=DCLKB}
+N 2040 1200 2060 1200 {lab=DCLKB}
+N 1940 960 1990 960 {lab=DCLKB}
+N 1990 960 2040 960 {lab=DCLKB}
+N 2100 1040 2180 1040 {lab=DCLK}
 N -200 1700 60 1700 {lab=VDD}
 N 60 1700 220 1700 {lab=VDD}
 N 220 1700 580 1700 {lab=VDD}
@@ -313,7 +299,7 @@ N 1920 1700 2560 1700 {lab=VDD}
 N 2560 1700 3320 1700 {lab=VDD}
 N 3320 1700 3520 1700 {lab=VDD}
 N 3520 1700 4160 1700 {lab=VDD}
-N 4160 1700 4300 1700 {lab=VDD}
+N 4160 1700 4480 1700 {lab=VDD}
 N -200 2320 60 2320 {lab=VSS}
 N 60 2320 220 2320 {lab=VSS}
 N 220 2320 580 2320 {lab=VSS}
@@ -325,7 +311,11 @@ N 1920 2320 2560 2320 {lab=VSS}
 N 2560 2320 3320 2320 {lab=VSS}
 N 3320 2320 3520 2320 {lab=VSS}
 N 3520 2320 4160 2320 {lab=VSS}
-N 4160 2320 4300 2320 {lab=VSS}
+N 4160 2320 4420 2320 {lab=VSS}
+N 4420 2230 4420 2320 {lab=VSS}
+N 4420 2200 4420 2230 {lab=VSS}
+N 4060 1760 4120 1760 {lab=ENGB}
+N 4320 2200 4380 2200 {lab=ENGB}
 N 60 1700 60 1850 {lab=VDD}
 N 60 1850 60 1880 {lab=VDD}
 N 60 2230 60 2320 {lab=VSS}
@@ -478,8 +468,10 @@ N 3580 1980 3700 1980 {lab=GATEXF}
 N 3260 2200 3260 2280 {lab=GATEX}
 N 3260 2280 3800 2280 {lab=GATEX}
 N 3800 2100 3800 2280 {lab=GATEX}
-N 4160 1700 4160 1850 {lab=VDD}
-N 4160 1850 4160 1880 {lab=VDD}
+N 4160 1700 4160 1730 {lab=VDD}
+N 4160 1730 4160 1760 {lab=VDD}
+N 4160 1790 4160 1820 {lab=GATEM}
+N 4160 1820 4160 1850 {lab=GATEM}
 N 4160 2230 4160 2320 {lab=VSS}
 N 4160 2200 4160 2230 {lab=VSS}
 N 4160 1910 4160 2040 {lab=GATEL}
@@ -489,7 +481,99 @@ N 4100 2040 4100 2200 {lab=GATELB}
 N 4100 1880 4120 1880 {lab=GATELB}
 N 4100 2200 4120 2200 {lab=GATELB}
 N 4060 2040 4100 2040 {lab=GATELB}
-N 4160 2040 4260 2040 {lab=GATEL}
+N 4160 2040 4420 2040 {lab=GATEL}
+N 4420 2040 4480 2040 {lab=GATEL}
+N 4420 2040 4420 2170 {lab=GATEL}
+N -200 700 20 700 {lab=VDD}
+N 20 700 420 700 {lab=VDD}
+N 420 700 580 700 {lab=VDD}
+N 580 700 740 700 {lab=VDD}
+N 740 700 900 700 {lab=VDD}
+N 900 700 1060 700 {lab=VDD}
+N 1060 700 1220 700 {lab=VDD}
+N 1220 700 1380 700 {lab=VDD}
+N 1380 700 1540 700 {lab=VDD}
+N 1540 700 1780 700 {lab=VDD}
+N 1780 700 1940 700 {lab=VDD}
+N 1940 700 2100 700 {lab=VDD}
+N 2100 700 2240 700 {lab=VDD}
+N -200 1320 20 1320 {lab=VSS}
+N 20 1320 220 1320 {lab=VSS}
+N 220 1320 420 1320 {lab=VSS}
+N 420 1320 580 1320 {lab=VSS}
+N 580 1320 740 1320 {lab=VSS}
+N 740 1320 900 1320 {lab=VSS}
+N 900 1320 1060 1320 {lab=VSS}
+N 1060 1320 1220 1320 {lab=VSS}
+N 1220 1320 1380 1320 {lab=VSS}
+N 1380 1320 1540 1320 {lab=VSS}
+N 1540 1320 1780 1320 {lab=VSS}
+N 1780 1320 2100 1320 {lab=VSS}
+N 2100 1320 2240 1320 {lab=VSS}
+N 1060 700 1060 850 {lab=VDD}
+N 1060 850 1060 880 {lab=VDD}
+N 1060 1230 1060 1320 {lab=VSS}
+N 1060 1200 1060 1230 {lab=VSS}
+N 1060 910 1060 1040 {lab=CK7}
+N 1060 1040 1060 1170 {lab=CK7}
+N 1000 880 1000 1040 {lab=CK6}
+N 1000 1040 1000 1200 {lab=CK6}
+N 1000 880 1020 880 {lab=CK6}
+N 1000 1200 1020 1200 {lab=CK6}
+N 900 1040 950 1040 {lab=CK6}
+N 950 1040 1000 1040 {lab=CK6}
+N 1220 700 1220 850 {lab=VDD}
+N 1220 850 1220 880 {lab=VDD}
+N 1220 1230 1220 1320 {lab=VSS}
+N 1220 1200 1220 1230 {lab=VSS}
+N 1220 910 1220 1040 {lab=CK8}
+N 1220 1040 1220 1170 {lab=CK8}
+N 1160 880 1160 1040 {lab=CK7}
+N 1160 1040 1160 1200 {lab=CK7}
+N 1160 880 1180 880 {lab=CK7}
+N 1160 1200 1180 1200 {lab=CK7}
+N 1060 1040 1110 1040 {lab=CK7}
+N 1110 1040 1160 1040 {lab=CK7}
+N 1380 700 1380 850 {lab=VDD}
+N 1380 850 1380 880 {lab=VDD}
+N 1380 1230 1380 1320 {lab=VSS}
+N 1380 1200 1380 1230 {lab=VSS}
+N 1380 910 1380 1040 {lab=CK9}
+N 1380 1040 1380 1170 {lab=CK9}
+N 1320 880 1320 1040 {lab=CK8}
+N 1320 1040 1320 1200 {lab=CK8}
+N 1320 880 1340 880 {lab=CK8}
+N 1320 1200 1340 1200 {lab=CK8}
+N 1220 1040 1270 1040 {lab=CK8}
+N 1270 1040 1320 1040 {lab=CK8}
+N 1540 700 1540 850 {lab=VDD}
+N 1540 850 1540 880 {lab=VDD}
+N 1540 1230 1540 1320 {lab=VSS}
+N 1540 1200 1540 1230 {lab=VSS}
+N 1540 910 1540 1040 {lab=CKB}
+N 1540 1040 1540 1170 {lab=CKB}
+N 1480 880 1480 1040 {lab=CK9}
+N 1480 1040 1480 1200 {lab=CK9}
+N 1480 880 1500 880 {lab=CK9}
+N 1480 1200 1500 1200 {lab=CK9}
+N 1380 1040 1430 1040 {lab=CK9}
+N 1430 1040 1480 1040 {lab=CK9}
+N 1540 1040 1660 1040 {lab=CKB}
+N 1660 1040 1720 1040 {lab=CKB}
+N 4480 1700 4840 1700 {lab=VDD}
+N 4420 2320 4840 2320 {lab=VSS}
+N 4840 1700 4840 1850 {lab=VDD}
+N 4840 1850 4840 1880 {lab=VDD}
+N 4840 2230 4840 2320 {lab=VSS}
+N 4840 2200 4840 2230 {lab=VSS}
+N 4840 1910 4840 2040 {lab=ENGB}
+N 4840 2040 4840 2170 {lab=ENGB}
+N 4780 1880 4780 2040 {lab=X}
+N 4780 2040 4780 2200 {lab=X}
+N 4780 1880 4800 1880 {lab=X}
+N 4780 2200 4800 2200 {lab=X}
+N 4720 2040 4780 2040 {lab=X}
+N 4840 2040 4920 2040 {lab=ENGB}
 C {sky130_fd_pr/res_high_po.sym} -300 0 0 0 {name=RGATE W=0.35 L=2.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 1 {name=MDIODE W=2 L=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -180 200 0 0 {name=MCLAMP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -553,14 +637,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 3500 1880 0 0 {name=MPGATEFB W=0.42 L=0.15 nf=1 m
 C {sky130_fd_pr/nfet_01v8.sym} 3500 2200 0 0 {name=MNGATEFB W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3680 2040 0 0 {name=MPTGGATEFB W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3880 2040 2 1 {name=MNTGGATEFB W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4140 1880 0 0 {name=MPGATEL W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4140 1880 0 0 {name=MPGATEL W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4140 2200 0 0 {name=MNGATEL W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 880 0 0 {name=MPNAND1 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 880 0 0 {name=MPNAND2 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1120 0 0 {name=MNAND1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1240 0 0 {name=MNAND2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 880 0 0 {name=MPOUT W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1200 0 0 {name=MNOUT W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 880 0 0 {name=MPNAND1 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 880 0 0 {name=MPNAND2 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1120 0 0 {name=MNAND1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1240 0 0 {name=MNAND2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 880 0 0 {name=MPOUT W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1200 0 0 {name=MNOUT W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 0 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} -200 200 0 0 {name=l2 lab=ENLB}
 C {lab_wire.sym} -520 -200 0 0 {name=l3 lab=ID2S}
@@ -599,12 +683,12 @@ C {lab_wire.sym} 310 1040 0 0 {name=l35 lab=CKA}
 C {lab_wire.sym} 470 1040 0 0 {name=l36 lab=CK3}
 C {lab_wire.sym} 630 1040 0 0 {name=l37 lab=CK4}
 C {lab_wire.sym} 790 1040 0 0 {name=l38 lab=CK5}
-C {lab_pin.sym} 1140 1120 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 1260 880 0 0 {name=l40 lab=GATEL}
-C {lab_pin.sym} 1100 1240 0 0 {name=l41 lab=GATEL}
-C {lab_wire.sym} 1020 1040 0 0 {name=l42 lab=CKB}
-C {lab_wire.sym} 1350 960 0 0 {name=l43 lab=DCLKB}
-C {lab_wire.sym} 1140 1180 0 1 {name=l44 lab=NANDM}
+C {lab_pin.sym} 1780 1120 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1900 880 0 0 {name=l40 lab=GATEL}
+C {lab_pin.sym} 1740 1240 0 0 {name=l41 lab=GATEL}
+C {lab_wire.sym} 950 1040 0 0 {name=l42 lab=CK6}
+C {lab_wire.sym} 1990 960 0 0 {name=l43 lab=DCLKB}
+C {lab_wire.sym} 1780 1180 0 1 {name=l44 lab=NANDM}
 C {lab_pin.sym} -200 1700 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} -200 2320 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} -60 2040 0 0 {name=l47 lab=CKA}
@@ -641,4 +725,26 @@ C {lab_pin.sym} 3660 2040 0 0 {name=l77 lab=LEN}
 C {lab_pin.sym} 3860 2040 0 0 {name=l78 lab=LENB}
 C {lab_wire.sym} 3580 2010 0 1 {name=l79 lab=GATEXF}
 C {lab_pin.sym} 4060 2040 0 0 {name=l80 lab=GATELB}
-C {lab_pin.sym} 4260 2040 0 1 {name=l81 lab=GATEL}
+C {lab_pin.sym} 4480 2040 0 1 {name=l81 lab=GATEL}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 880 0 0 {name=MP7 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1200 0 0 {name=MN7 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 880 0 0 {name=MP8 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1110 1040 0 0 {name=l91 lab=CK7}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 880 0 0 {name=MP9 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1200 0 0 {name=MN9 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1270 1040 0 0 {name=l92 lab=CK8}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 880 0 0 {name=MP10 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 1200 0 0 {name=MN10 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 1430 1040 0 0 {name=l93 lab=CK9}
+C {lab_wire.sym} 1660 1040 0 0 {name=l94 lab=CKB}
+C {sky130_fd_pr/pfet_01v8.sym} 4140 1760 0 0 {name=MPGATEEN W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 2200 0 0 {name=MNGATEEN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4160 1880 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 4060 1760 0 0 {name=l96 lab=ENGB}
+C {lab_pin.sym} 4320 2200 0 0 {name=l97 lab=ENGB}
+C {lab_wire.sym} 4160 1820 0 1 {name=l98 lab=GATEM}
+C {sky130_fd_pr/pfet_01v8.sym} 4820 1880 0 0 {name=MPENG W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4820 2200 0 0 {name=MNENG W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 2040 0 0 {name=l99 lab=X}
+C {lab_pin.sym} 4920 2040 0 1 {name=l100 lab=ENGB}

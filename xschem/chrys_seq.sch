@@ -22,14 +22,18 @@ T {synchroniser} 1120 -660 0 0 0.3 0.3 {}
 T {The clear is released through two flops, because it can end inside
 a flop's recovery time before an ICLK edge (0.68 ns at ss, -40 C)} 1120 -620 0 0 0.2 0.2 {}
 T {counter} 1740 -660 0 0 0.3 0.3 {}
-T {XBIT1 is set while cleared, so the count stands at 2 when GATE rises
+T {XBIT1 is set while cleared, so the count stands at 2 when ARM rises
 and FILT and READY follow edges 16 and 32. XSTOP stops the counter
 once READY is high} 1740 -620 0 0 0.2 0.2 {}
 T {outputs} 3420 -660 0 0 0.3 0.3 {}
+T {XGATE raises GATE on the edge after the count reaches 7 and then
+holds it, so the first CLK pulse comes with edge 9. The clock runs
+up to 20% fast for several cycles after EN while VBP falls from VDD.
+Each edge of wait costs about 7 ns at the slow end at ss, -40 C} 3200 800 0 0 0.2 0.2 {}
 C {ipin.sym} 1040 -40 0 0 {name=p1 lab=ICLK}
 C {ipin.sym} 820 100 0 0 {name=p2 lab=ENL}
 C {ipin.sym} -480 -300 0 0 {name=p3 lab=EN}
-C {opin.sym} 1720 80 0 0 {name=p4 lab=GATE}
+C {opin.sym} 3760 600 0 0 {name=p4 lab=GATE}
 C {opin.sym} 3760 80 0 0 {name=p5 lab=FILT}
 C {opin.sym} 3760 340 0 0 {name=p6 lab=READY}
 C {iopin.sym} -480 -400 0 1 {name=p7 lab=VDD}
@@ -104,10 +108,10 @@ N 1290 80 1340 80 {lab=SYNC}
 N 1340 80 1340 90 {lab=SYNC}
 N 1340 90 1340 100 {lab=SYNC}
 N 1340 100 1410 100 {lab=SYNC}
-N 1590 80 1640 80 {lab=GATE}
-N 1640 80 1720 80 {lab=GATE}
-N 1640 80 1640 240 {lab=GATE}
-N 1640 240 1740 240 {lab=GATE}
+N 1590 80 1640 80 {lab=ARM}
+N 1640 80 1720 80 {lab=ARM}
+N 1640 80 1640 240 {lab=ARM}
+N 1640 240 1740 240 {lab=ARM}
 N 1860 260 1910 260 {lab=RUN}
 N 1910 260 1960 260 {lab=RUN}
 N 1960 120 1960 260 {lab=RUN}
@@ -159,6 +163,8 @@ N 3360 220 3660 220 {lab=FILT}
 N 3360 220 3360 360 {lab=FILT}
 N 3360 360 3430 360 {lab=FILT}
 N 3610 340 3760 340 {lab=READY}
+N 3380 620 3510 620 {lab=GATEON}
+N 3690 600 3760 600 {lab=GATE}
 C {sky130_stdcells/inv_1.sym} -320 -300 0 0 {name=XENB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MPEN W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 100 -160 0 0 {name=R1A W=0.35 L=21.5 model=res_high_po spiceprefix=X mult=1}
@@ -211,10 +217,20 @@ C {lab_pin.sym} 2870 80 0 1 {name=l26 lab=BIT2}
 C {lab_wire.sym} 2800 20 0 0 {name=l27 lab=BIT2B}
 C {lab_pin.sym} 3210 80 0 1 {name=l28 lab=BIT3}
 C {lab_wire.sym} 3140 20 0 0 {name=l29 lab=BIT3B}
-C {lab_pin.sym} 2350 120 0 0 {name=l30 lab=GATE}
-C {lab_pin.sym} 2690 120 0 0 {name=l31 lab=GATE}
-C {lab_pin.sym} 3030 120 0 0 {name=l32 lab=GATE}
+C {lab_pin.sym} 2350 120 0 0 {name=l30 lab=ARM}
+C {lab_pin.sym} 2690 120 0 0 {name=l31 lab=ARM}
+C {lab_pin.sym} 3030 120 0 0 {name=l32 lab=ARM}
 C {lab_pin.sym} 3430 100 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 3430 120 0 0 {name=l34 lab=GATE}
-C {lab_pin.sym} 3430 380 0 0 {name=l35 lab=GATE}
+C {lab_pin.sym} 3430 120 0 0 {name=l34 lab=ARM}
+C {lab_pin.sym} 3430 380 0 0 {name=l35 lab=ARM}
 C {lab_pin.sym} 3610 360 0 1 {name=l36 lab=READYB}
+C {sky130_stdcells/a31o_1.sym} 3300 620 0 0 {name=XGATEON VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfrtp_1.sym} 3600 620 0 0 {name=XGATE VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1720 80 0 1 {name=l37 lab=ARM}
+C {lab_pin.sym} 3220 560 0 0 {name=l38 lab=BIT0}
+C {lab_pin.sym} 3220 600 0 0 {name=l39 lab=BIT1}
+C {lab_pin.sym} 3220 640 0 0 {name=l43 lab=BIT2}
+C {lab_pin.sym} 3220 680 0 0 {name=l44 lab=GATE}
+C {lab_pin.sym} 3510 600 0 0 {name=l40 lab=ICLK}
+C {lab_pin.sym} 3510 640 0 0 {name=l41 lab=ARM}
+C {lab_wire.sym} 3460 620 0 0 {name=l42 lab=GATEON}

@@ -41,18 +41,21 @@ device. The other blocks run on their schematics. Corners are tt (1.80 V, 27 C),
 
 The figures below come from the CI run of commit 9d8d75d (`.ci/run` on a clean clone, 2026-12-25) for the
 span, startup, top and duty benches, and from `signoff sim` runs of single benches on the drawn circuit for the
-rest. The pm and pn runs include RZ, the resistor in series with A2's capacitor. The stop and off runs were made
-just before RZ went in. Rows that are not met stand in signoff/pending.
+rest. The pm and pn runs include RZ, the resistor in series with A2's capacitor. The off runs were made just
+before RZ went in. The stop runs at all three corners, the top runs at tt and ss_cold and the startup run
+at ss_cold were made on the present sequencer and clock gate, which open CLK six cycles later. In that top run at
+tt the ring sat for 20 ns after EN before it started, where the CI run's started at once, and settling read 41.8 ns
+against 10.9 (doc/failures.rst). Rows that are not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | freq_slow (MHz, -40 / 85 C) | at most 300 | 154.1 / 181.4 | 138.7 / 151.8 | 180.4 / 226.2 | met |
 | freq_fast (MHz, -40 / 85 C) | at least 500 | 620.8 / 580.9 | 549.3 / 512.5 | 717.2 / 666.3 | met |
-| startup (ns) | at most 100 | 29.5 | 53.3 | 23.7 | met |
-| settle at 400 MHz (ns) | at most 40 | 10.9 | 51.6 | 54.2 | missed |
-| duty at 400 MHz (%) | 45 to 55 | 50.98 | 51.94 | 49.40 | met |
+| startup (ns) | at most 100 | 29.5 | 90.4 | 23.7 | met |
+| settle at 400 MHz (ns) | at most 40 | 41.8 | 51.8 | 54.2 | missed |
+| duty at 400 MHz (%) | 45 to 55 | 51.07 | 51.96 | 49.40 | met |
 | duty, 20 mismatch samples (%) | 45 to 55 | 48.10 to 52.48 | | | met |
-| power at 400 MHz (mW) | at most 6 | 6.437 | | | missed |
+| power at 400 MHz (mW) | at most 6 | 6.460 | | | missed |
 | CLK swing (% of VDD) | at least 90 | 100 | 100 | 100 | met |
 | replica loop phase margin (deg) | at least 50 | 77.2 | 77.7 | 68.4 | met |
 | off current (uA) | at most 2 | | | 1.725 | met |
@@ -68,19 +71,20 @@ Rows of our own hold the span ends, the second loop, the gear shift and the stop
 |---|---|---|---|---|
 | phase margin of the replica loop at the slow / fast end (deg) | at least 50 | 75.8 / 77.2 | 82.8 / 73.7 | 64.6 / 70.3 |
 | phase margin of the V-to-I loop, worst (deg) | at least 50 | 62.7 | 66.7 | 61.1 |
-| settling at the slow / fast span end (ns) | at most 40 | 113.6 / 42.9 | 147.7 / 54.2 | 109.6 / 35.5 |
+| settling at the slow / fast span end (ns) | at most 40 | 113.6 / 42.9 | 147.9 / 56.2 | 109.6 / 35.5 |
 | duty at the slow / fast span end (%) | 45 to 55 | 51.2 / 51.0 | 51.2 / 52.6 | 49.6 / 49.1 |
-| largest excursion past a rail from EN (mV) | at most 300 | 77 | 154 | 159 |
-| READY after the last period outside 1% (ns) | at least 0 | 71.0 | 54.3 | 35.8 |
-| last CLK high pulse when EN falls (ns) | at least 1.125 | 1.28 | | |
-| shortest CLK high / low phase after EN (ns) | at least 1.125 | 0.916 / 0.847 | | |
+| largest excursion past a rail from EN (mV) | at most 300 | 158 | 154 | 159 |
+| READY after the last period outside 1% (ns) | at least 0 | 55.9 | 54.2 | 35.8 |
+| last CLK high pulse when EN falls (ns) | at least 1.125 | 1.275 | 1.303 | 1.188 |
+| shortest CLK high / low phase after EN (ns) | at least 1.125 | 1.259 / 1.211 | 1.279 / 1.185 | 1.101 / 1.145 |
 
 The control span is V(VCTRL) = 0.10 to 0.65 V, referred to VSS, at every corner and supply. On the drawn circuit
 the fast end at ss and 85 C keeps 2.5% over its limit, because the ring's nodes carry 32 to 33 fF of wiring where
 the schematic estimated 10 fF. The same wiring costs power: 400 MHz at tt needs V(VCTRL) = 0.362 V against 0.310 V
 on the schematic, and the circuit draws 6.437 mW against 5.904. The settle rows stay open, with the bias still too
-slow after EN at ss_cold and ff_hot and at the span ends, and so do the short first phases after EN
-(doc/failures.rst). The phase noise is an estimate from the ISF and .noise, because ngspice has no periodic noise
+slow after EN at ss_cold and ff_hot and at the span ends, and so does the short first high phase at ff_hot,
+where the clock runs 5.5% fast until FILT rises (doc/failures.rst). The phase noise is an estimate from the ISF
+and .noise, because ngspice has no periodic noise
 analysis, and the stretch row's -98 dBc/Hz is missed (it gates nothing). A low-threshold or native device counts
 as blocking when more than 0.1 V stands between its drain and source with EN low. The locked row says half the
 supply, and we hold the design to the stricter rule because a low-threshold pass device with about 0.2 V across it
