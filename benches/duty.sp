@@ -40,15 +40,15 @@ let duty_pct = 0
 
 save v(clk) v(en)
 
-* secant search on V(VCTRL), up to four runs; each run also reads one CLK cycle after 75 ns,
+* secant search on V(VCTRL), up to four runs; each run also reads one CLK cycle after 90 ns,
 * with the filter engaged, and the search stops within 0.5% of 400 MHz
 while step < 4
   alter @vcs[dc] = vnow
-  tran 20p 85n
-  meas tran ta when v(clk)=$&vhalf rise=1 td=57n
-  meas tran tb when v(clk)=$&vhalf rise=7 td=57n
+  tran 20p 100n
+  meas tran ta when v(clk)=$&vhalf rise=1 td=72n
+  meas tran tb when v(clk)=$&vhalf rise=7 td=72n
   let fnow = 6/(tb - ta)
-  meas tran trise when v(clk)=$&vhalf rise=1 td=75n
+  meas tran trise when v(clk)=$&vhalf rise=1 td=90n
   meas tran tfall when v(clk)=$&vhalf fall=1 td=$&trise
   meas tran tnext when v(clk)=$&vhalf rise=1 td=$&tfall
   let duty_pct = 100*(tfall - trise)/(tnext - trise)
