@@ -24,7 +24,7 @@ Blocks
    * - Replica bias
      - chrys_bias
      - A2 (V-to-I) with the pass device, its series switch and R_C; the current-mirror OTA of the replica loop;
-       two replica stages; the gear-shift filter on VBN and VBP with its bypass
+       two replica stages, the one on REP half a ring stage; the gear-shift filter on VBN and VBP with its bypass
    * - Ring
      - chrys_ring
      - four chrys_delay stages with the crossover at stage 0, dummy converter pairs on P0 to P2 and N0 to N2,
@@ -43,8 +43,11 @@ Blocks
 
 The delay cell (chrys_delay) has an NMOS input pair (W = 36 um, L = 0.5 um), a tail of W = 96 um and
 L = 0.5 um, and four low-threshold PMOS loads (W = 40 um in ten fingers, L = 0.5 um), two as diodes and two on
-VBP. Ring and replicas instantiate the same cell, so they match by construction. Every leaf cell is an xschem
-schematic, and the top level (spice/chrys.spice) is hand-written SPICE.
+VBP. The replica that makes VBP is a chrys_delay like the ring's stages. The one that makes REP (chrys_replica)
+is half a stage, device for device: loads of 20 um in five fingers, a pair of 18 um and a tail of 48 um, all at
+L = 0.5 um. Its loads and tail keep the ring's current density and finger width, so it sits at the ring's levels
+on half a stage's current. Every leaf cell is an xschem schematic, and the top level (spice/chrys.spice) is
+hand-written SPICE.
 
 Control law
 -----------
@@ -53,7 +56,8 @@ A2 is a current-mirror OTA with a low-threshold PMOS pair, so its input can sit 
 the pass device (VCI) until the top of R_C equals V(VCTRL). A standard-threshold PMOS switch sits between the pass
 device and R_C, inside A2's loop, so when EN is low it holds off the supply while a weak pull-up leaves the pass
 device with nothing across it. The OTA of the replica loop then makes the switched replica's low level equal VCI,
-so each load device of a switched stage carries ten times I_C (the pass device is one of the load's ten fingers).
+so each load device of a switched ring stage carries ten times I_C (the pass device is drawn like one of the
+load's ten fingers) and each load of the REP replica five times I_C.
 R_C is 18.5 kOhm, which gives 540 uA a load device for each volt of control at tt and 27 C.
 CC (about 1.2 pF from VCI to VDD) sets A2's dominant pole, and RZ (1 kOhm of res_high_po) in series with it
 adds a zero near 130 MHz. Without RZ the drawn bias left A2 40.8 degrees at ss_cold, because the layout's
@@ -96,6 +100,42 @@ The replica-loop OTA is a current-mirror OTA with a low-threshold NMOS pair. VCI
 to about 0.5 V for VBN at the slow end, which a five-transistor OTA with this pair could not. The pair is
 degenerated (split tails and a 2.6 kOhm resistor) and VBN carries a 1 pF MIM capacitor, which puts the loop's
 crossover near 100 MHz with 70 degrees or more while the output still slews with twice the side current.
+
+Supply current
+--------------
+
+At 400 MHz and tt the drawn circuit draws 3.23 mA (5.807 mW, top bench). The table splits it by block, from a
+copy of the top bench with a zero-volt source in each block's supply and the device currents saved, at
+V(VCTRL) = 0.362 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current (uA)
+   * - ring stage tails, four
+     - 1476
+   * - dummy converter tails in the ring, six
+     - 51
+   * - VBP replica (whole stage) and REP replica (half stage)
+     - 375 and 188
+   * - OTA, its header and both input branches
+     - 437
+   * - A2, MPD and MPO, the pass device, IOTA's diode and MFEED
+     - 252
+   * - converter and clock gate (chrys_d2s)
+     - 217
+   * - driver
+     - 128
+   * - power-down mirror, ID2S included
+     - 74
+   * - sequencer
+     - 35
+
+The ring's share follows its node capacitance, most of which is the pair's gates and the 32 to 33 fF of wiring a
+node. The dummy converter pairs only have to present the converter's gate load, so their tails are 0.5/0.5 um and
+carry 8.5 uA each. The REP replica is half a stage, while the VBP replica stays whole, because it pulls VBP down
+from VDD after EN and at half size the start took 13 ns longer (doc/failures.rst).
 
 Power-down and the clock gate
 -----------------------------
@@ -198,7 +238,7 @@ A stage is built up in rows, from the bottom:
    * - Row
      - Contents
    * - converter dummies
-     - two 4/0.15 pairs with their 2/0.5 tails on VBD, gates on the stage's own outputs
+     - two 4/0.15 pairs with their 0.5/0.5 tails on VBD, gates on the stage's own outputs
    * - tail
      - 96/0.5 in 12 fingers on VBN, a dummy finger at each end, substrate taps above and below
    * - input pair
@@ -238,17 +278,17 @@ node:
      - P3
      - N3
    * - wiring (fF)
-     - 32.6
-     - 32.9
      - 32.5
-     - 33.2
      - 32.9
+     - 32.4
+     - 33.2
+     - 32.8
      - 33.2
      - 32.6
      - 32.1
 
 The largest parts on N0 are 10.7 fF to VDD (mostly inside the load devices), 5.1 fF to VSS, 3.6 fF to stage 0's
-tail, 2.5 fF to VBP and 2.4 fF to P0. The whole cell has 491 fF of wiring capacitance (signoff's
+tail, 2.5 fF to VBP and 2.4 fF to P0. The whole cell has 489 fF of wiring capacitance (signoff's
 chrys_ring.wiring_fF). The schematic had carried 10 fF a node as an estimate, now removed.
 
 The ring's own configuration (signoff/chrys_ring.toml) runs the ring alone in benches/ring.sp, with 300 uA a
@@ -354,7 +394,7 @@ Bias layout
 
 The bias block is drawn by layout/chrys_bias.tcl, a Magic script that places the kit's device generators and
 draws every wire with paint commands. ``make layout`` writes build/layout/chrys_bias.gds, and ``make images``
-redraws the picture below. The block measures 185 by 268 um (49,500 um2).
+redraws the picture below. The block measures 189 by 269 um (50,900 um2).
 
 .. image:: chrys_bias_layout.png
 
@@ -409,7 +449,7 @@ Magic's own netlists agree within 0.04% (doc/failures.rst).
 
 ``signoff run signoff/chrys_bias.toml`` passes DRC (KLayout and Magic) and LVS, and its one row, V(VR) against
 V(VCTRL) at 0.375 V with the bias block alone, reads 8.2 to 10.8 mV against at most 15. The extracted netlist
-adds 1.77 pF of wiring in all. The largest couplings of the filter outputs to switching nets are 0.69 fF (VBPR to
+adds 1.75 pF of wiring in all. The largest couplings of the filter outputs to switching nets are 0.69 fF (VBPR to
 BYP) and 0.37 fF (VBNR to BYP).
 
 .. list-table::

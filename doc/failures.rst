@@ -176,7 +176,58 @@ draws 6.437 mW at tt against 5.904 on the schematic (top bench, before RZ). The 
 ns at tt and 65.2 ns at ss_cold against 33.1 and 40.2, with VBN settled after 45.0 ns against 29.3 and a period
 step of 1.03% when FILT rises against 0.15%. The step's cause is not found yet. The parasitic capacitance of
 the filter chains and of the wiring on VBN while the filter is bypassed is the first suspect, because the OTA
-slews all of it. The settle, settle_slow, settle_fast and power rows stay open with these figures.
+slews all of it. The settle, settle_slow and settle_fast rows stay open with these figures, and the power row is
+closed below.
+
+**6.437 mW at 400 MHz against at most 6 (top bench at tt).** The extra wiring on the ring's nodes costs current
+in every stage. A copy of the top bench with a zero-volt source in each block's supply and the device currents
+saved (tt, V(VCTRL) = 0.362 V, 399.7 MHz) splits the 3.58 mA as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current (uA)
+   * - ring stage tails, four
+     - 1479
+   * - dummy converter tails in the ring, six
+     - 209
+   * - replica tails, two
+     - 752
+   * - OTA, its header and both input branches
+     - 436
+   * - A2, MPD and MPO, the pass device, IOTA's diode and MFEED
+     - 253
+   * - converter and clock gate (chrys_d2s)
+     - 217
+   * - driver
+     - 128
+   * - power-down mirror, ID2S included
+     - 74
+   * - sequencer
+     - 35
+
+The replica on REP is now half a ring stage (chrys_replica), which leaves each ring tail at 369 uA and the
+frequency within 0.1% at the same control, and saves 188 uA. The dummy converter tails are 0.5/0.5 um,
+which carry 8.5 uA instead of 35 and ran the ring 0.1% faster at the same control. The circuit now draws 5.807 mW
+at tt (top bench), and the power row is met. The price is a slower start at the slow end of the span. At tt the
+startup bench reads 41.1 ns to the first full cycle against 29.5, and settle_slow 124.2 ns against 113.6
+(settle_fast 42.1 against 42.9). The replica loop's margin fell by 4 to 6.5 degrees (pm bench, 58.2 degrees at
+ff_hot and the slow end), most likely because VBN lost the gate capacitance of half a replica tail, since a larger
+CVBN gave the margin back in the scratch run below.
+
+**A half-size VBP replica slowed the start.** With both replicas at half size the circuit drew 5.47 mW, but the
+replica that pulls VBP down from VDD after EN then carries half the current, VBP fell about 4 ns later, and the
+top bench's settling at tt went to 51.0 ns against 38.0 with only the REP replica halved (scratch copies of the
+top bench on the extracted netlists). The replica loop's margin at ff_hot and the slow end also fell to 49.7
+degrees (pm bench), because VBN lost half of its replicas' gate capacitance. A 26 x 26 um CVBN brought it back to
+61.0 degrees in a scratch copy, but more capacitance on VBN can only slow the start further, so XVBP remains a
+whole stage.
+
+**A quarter-size REP replica ran the ring 4% slow.** With loads of 10/0.5 um in two 5 um fingers, a pair of
+9/0.5 um and a tail of 24/0.5 um, the ring ran at 383.3 MHz at the control that gives 399.5 MHz with the whole
+replica (scratch copy of the top bench at tt), so the replica no longer tracks the ring. The fast end at ss and
+85 C keeps only 2.5% over its limit, so the half size stays.
 
 **No GATE after a 1 us supply ramp at ss, -40 C with low R and C.** With EN high while VDD ramps to 1.62 V in
 1 us, GATE and FILT never rose within the run (startup bench, make crossings on the drawn circuit). The supply
@@ -413,6 +464,13 @@ VBPR and the filter resistors' share falls 2.6-fold, and with it the input pair 
 the same way: with reltol=1e-3 in the header the run read -98.40 and -112.41 dBc/Hz, and pn_1mhz_dbc -96.13
 instead of -94.07. The bench keeps the sequencer in this run, as it always had, and sets reltol=1e-4 in it
 whatever the header says. The cause is not found yet.
+
+**Settling at tt read 10.9 ns in one run and 41.7 ns in another.** The top bench's settling run follows five search
+runs. A repeat of the CI run's top bench at tt read 10.9 ns, as the CI run did, and FILT rose there 42 ns after EN,
+sixteen periods of 2.5 ns, so the ring ran at speed from EN on. The same deck with the search left out and V(VCTRL)
+set to the search's result started from everything off (FILT 58 ns after EN) and read 41.7 ns, with a rail
+excursion of 158 mV on the OTA's common source. With the half-size REP replica the full top bench also started from
+everything off and read 38.0 ns and 159 mV. Which state the operating point finds is not controlled by the bench.
 
 **CLK swing read 105% of VDD.** The top bench took the swing from the peaks of CLK, which overshoot the rails on
 each edge. It now reads the levels at the middle of the high and low phases.

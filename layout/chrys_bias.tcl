@@ -234,13 +234,13 @@ set rows(N2) {
     {mos MOFFVBN nfet_01v8 1 0.15 1 VBN ENB VSS}
 }
 
-# the replicas XREP and XVBP side by side
+# the replicas side by side, XREP half a ring stage and XVBP a whole one
 set rows(P3) {
     {mos DUMP3A pfet_01v8_lvt 4 0.5 1 VDD VDD VDD dummy}
-    {mos XREP_MDIODEN pfet_01v8_lvt 4 0.5 10 REP REP VDD}
-    {mos XREP_MBIASN pfet_01v8_lvt 4 0.5 10 REP VBP VDD}
-    {mos XREP_MBIASP pfet_01v8_lvt 4 0.5 10 REPX VBP VDD}
-    {mos XREP_MDIODEP pfet_01v8_lvt 4 0.5 10 REPX REPX VDD}
+    {mos XREP_MDIODEN pfet_01v8_lvt 4 0.5 5 REP REP VDD}
+    {mos XREP_MBIASN pfet_01v8_lvt 4 0.5 5 REP VBP VDD}
+    {mos XREP_MBIASP pfet_01v8_lvt 4 0.5 5 REPX VBP VDD}
+    {mos XREP_MDIODEP pfet_01v8_lvt 4 0.5 5 REPX REPX VDD}
     {mos XVBP_MDIODEN pfet_01v8_lvt 4 0.5 10 VBP VBP VDD}
     {mos XVBP_MBIASN pfet_01v8_lvt 4 0.5 10 VBP VBP VDD}
     {mos XVBP_MBIASP pfet_01v8_lvt 4 0.5 10 VBPX VBP VDD}
@@ -251,9 +251,9 @@ set rows(P3) {
 
 set rows(N3) {
     {mos DUMN3A nfet_01v8 4 0.5 1 VSS VSS VSS dummy}
-    {mos XREP_MINP nfet_01v8 4 0.5 9 REP VDD TAILR}
-    {mos XREP_MINN nfet_01v8 4 0.5 9 REPX VSS TAILR}
-    {mos XREP_MTAIL nfet_01v8 8 0.5 12 TAILR VBN VSS}
+    {mos XREP_MINP nfet_01v8 4.5 0.5 4 REP VDD TAILR}
+    {mos XREP_MINN nfet_01v8 4.5 0.5 4 REPX VSS TAILR}
+    {mos XREP_MTAIL nfet_01v8 8 0.5 6 TAILR VBN VSS}
     {mos XVBP_MTAIL nfet_01v8 8 0.5 12 TAILV VBN VSS}
     {mos XVBP_MINN nfet_01v8 4 0.5 9 VBPX VSS TAILV}
     {mos XVBP_MINP nfet_01v8 4 0.5 9 VBP VDD TAILV}

@@ -118,25 +118,31 @@ proc draw_stage {cell with_loads} {
     hwire m1 0 $W $y_tap3 0.4
     rect nwell 0 [expr {$y_pair + 2.9}] $W [expr {$y_tap3 + 0.5}]
 
-    # load row: converter inputs 4/0.15 nf 2 and their tails 2/0.5
+    # load row: converter inputs 4/0.15 nf 2 and their tails 0.5/0.5
     set loads {AT 5.71 VBD  AP 7.475 P  AN 9.325 N  BP 11.175 N  BN 13.025 P  BT 14.79 VBD}
     set yp [expr {$y_load + 1.275}]
     set yn [expr {$y_load - 1.275}]
     set ytd [expr {$y_load - 0.45}]
     set yvdd [expr {$y_load + 0.45}]
     set yvbd [expr {$y_load - 1.8}]
+    set w_dummy_tail 0.5
+    set y_dummy_tail [expr {$y_load - 0.5}]
     if {$with_loads} {
         foreach {name x gate} $loads {
             if {$gate eq "VBD"} {
-                device $name sky130_fd_pr__nfet_01v8 $x $y_load {w 2 l 0.5 nf 1 topc 0}
-                # VSS stripe up to the tap, drain stripe to its pair, gate down to VBD
+                # The tail sits low in the row, so the drain strap at ytd lands on its stripe.
+                device $name sky130_fd_pr__nfet_01v8 $x $y_dummy_tail [list w $w_dummy_tail l 0.5 nf 1 topc 0]
                 set left [stripe $x 1 $pitch 0]
                 set right [stripe $x 1 $pitch 1]
                 if {$x < $xc} {set vss $left; set td $right} else {set vss $right; set td $left}
-                vwire m1 $vss [expr {$y_load + 0.9}] $y_tap1 0.23
+                set y_bottom [expr {$y_dummy_tail - $w_dummy_tail / 2.0}]
+                set y_gate [expr {$y_bottom - $npad}]
+
+                # VSS stripe up to the tap, drain stripe to its pair, gate down to VBD
+                vwire m1 $vss [expr {$y_dummy_tail + $w_dummy_tail / 2.0 - 0.1}] $y_tap1 0.23
                 stack $td $ytd m1 m2
-                cut mcon $x [expr {$y_load - 1.0 - $npad}]
-                rect m1 [expr {$x - 0.145}] [expr {$yvbd - 0.15}] [expr {$x + 0.145}] [expr {$y_load - 1.16}]
+                cut mcon $x $y_gate
+                rect m1 [expr {$x - 0.145}] [expr {$yvbd - 0.15}] [expr {$x + 0.145}] [expr {$y_gate + 0.115}]
             } else {
                 device $name sky130_fd_pr__nfet_01v8 $x $y_load {w 2 l 0.15 nf 2}
                 # the two fingers have their gate contacts on opposite sides: join them in li round the left

@@ -284,7 +284,8 @@ C {lab_pin.sym} 3480 -80 0 0 {name=l37 lab=ENB}
 C {lab_pin.sym} 3500 200 0 0 {name=l38 lab=VSS}
 C {lab_wire.sym} 3640 -200 0 0 {name=l39 lab=PX}
 T {MPASS (LVT 4/0.5) is one finger of the ring's
-40/0.5 loads, so each load carries 10 x I_C.
+40/0.5 loads, so each ring load carries 10 x I_C
+and each of XREP's 20/0.5 loads 5 x I_C.
 MPULL (0.42/0.5) leaves the pass device with
 nothing across it when off} 3440 -560 0 0 0.2 0.2 {}
 T {RC (2 x 115 um, about 18.5 kOhm) sets
@@ -417,7 +418,7 @@ with Vds,sat under the common source at ss, -40 C. RDEG (8 um, about 2.6 kOhm)
 and CVBN (22 x 22 MIM, about 1 pF) put the replica loop's crossover near
 100 MHz with 70 deg or more} -140 1940 0 0 0.2 0.2 {}
 
-C {chrys_delay.sym} 1660 1340 0 0 {name=XREP}
+C {chrys_replica.sym} 1660 1340 0 0 {name=XREP}
 C {lab_pin.sym} 1660 1420 3 0 {name=lt1 lab=REPTAIL}
 C {lab_pin.sym} 1580 1300 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 1320 0 0 {name=l66 lab=VSS}
@@ -444,9 +445,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 1840 1820 0 0 {name=MOFFVBP W=1 L=0.15 nf=1 mult=
 C {lab_pin.sym} 1820 1820 0 0 {name=l80 lab=EN}
 C {lab_pin.sym} 1860 1760 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 1860 1880 0 1 {name=l82 lab=VBP}
-T {XREP gives REP for the OTA.
-XVBP drives its own load gates
-and so makes VBP} 1560 940 0 0 0.2 0.2 {}
+T {XREP gives REP for the OTA. It is half a
+ring stage (chrys_replica), which saves
+0.34 mW at 400 MHz and tt.
+XVBP drives its own load gates and so makes
+VBP. It stays a full stage (chrys_delay),
+because at half size VBP fell from VDD too
+slowly after EN and the top bench's settling
+at tt went from 38.0 to 51.0 ns} 1560 940 0 0 0.2 0.2 {}
 
 C {lab_pin.sym} 2140 1300 0 0 {name=l83 lab=VBN}
 N 2140 1300 2200 1300 {lab=VBN}

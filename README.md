@@ -34,30 +34,30 @@ less than 40 ns, so a tile can stop its clock whenever it idles.
 The ring and the bias are drawn in Magic (layout/chrys_ring.tcl and layout/chrys_bias.tcl, doc/design.rst). Each has
 a configuration of its own (signoff/chrys_ring.toml and signoff/chrys_bias.toml, each with one row on the block
 alone). Both passed `signoff run` (DRC, LVS, pex and
-their rows, and the ring's layout fault caught) in the CI run of 9d8d75d.
+their rows, and the ring's layout fault caught) in the CI run of 9d8d75d, and again with the half-size REP replica
+and the smaller dummy converter tails.
 Every whole-circuit bench simulates their extraction, with each transistor's fingers merged back into one
 device. The other blocks run on their schematics. Corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
-The figures below come from the CI run of commit 9d8d75d (`.ci/run` on a clean clone, 2026-12-25) for the
-span, startup, top and duty benches, and from `signoff sim` runs of single benches on the drawn circuit for the
-rest. The pm and pn runs include RZ, the resistor in series with A2's capacitor. The off runs were made just
-before RZ went in. The stop runs at all three corners, the top runs at tt and ss_cold and the startup run
-at ss_cold were made on the present sequencer and clock gate, which open CLK six cycles later. In that top run at
-tt the ring sat for 20 ns after EN before it started, where the CI run's started at once, and settling read 41.8 ns
-against 10.9 (doc/failures.rst). Rows that are not met stand in signoff/pending.
+The figures below come from `signoff sim` runs of single benches on the drawn circuit after the replica on REP
+was halved and the ring's dummy converter tails were shrunk (2026-12-25): the top, span, startup, pm and off
+benches at every corner shown and 20 mismatch samples of the duty bench. The stop figures come from runs on the
+present clock gate and sequencer (GATE at ICLK edge 8) just before that change, and the pn figures from single
+runs of the present pn bench before it too. Rows that are not met stand in
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| freq_slow (MHz, -40 / 85 C) | at most 300 | 154.1 / 181.4 | 138.7 / 151.8 | 180.4 / 226.2 | met |
-| freq_fast (MHz, -40 / 85 C) | at least 500 | 620.8 / 580.9 | 549.3 / 512.5 | 717.2 / 666.3 | met |
-| startup (ns) | at most 100 | 29.5 | 90.4 | 23.7 | met |
-| settle at 400 MHz (ns) | at most 40 | 41.8 | 51.8 | 54.2 | missed |
-| duty at 400 MHz (%) | 45 to 55 | 51.07 | 51.96 | 49.40 | met |
-| duty, 20 mismatch samples (%) | 45 to 55 | 48.10 to 52.48 | | | met |
-| power at 400 MHz (mW) | at most 6 | 6.460 | | | missed |
+| freq_slow (MHz, -40 / 85 C) | at most 300 | 154.2 / 181.7 | 138.4 / 151.7 | 181.0 / 226.8 | met |
+| freq_fast (MHz, -40 / 85 C) | at least 500 | 620.9 / 581.3 | 549.1 / 512.5 | 717.7 / 667.0 | met |
+| startup (ns) | at most 100 | 41.1 | 56.5 | 26.5 | met |
+| settle at 400 MHz (ns) | at most 40 | 38.0 | 45.0 | 46.9 | missed |
+| duty at 400 MHz (%) | 45 to 55 | 50.95 | 51.94 | 49.38 | met |
+| duty, 20 mismatch samples (%) | 45 to 55 | 48.57 to 52.39 | | | met |
+| power at 400 MHz (mW) | at most 6 | 5.807 | | | met |
 | CLK swing (% of VDD) | at least 90 | 100 | 100 | 100 | met |
-| replica loop phase margin (deg) | at least 50 | 77.2 | 77.7 | 68.4 | met |
+| replica loop phase margin (deg) | at least 50 | 72.7 | 73.7 | 62.3 | met |
 | off current (uA) | at most 2 | | | 1.725 | met |
 | low-threshold devices blocking when off | 0 | | | 0 | met |
 | phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -94.07 | -95.35 | -93.85 | met |
@@ -69,26 +69,26 @@ Rows of our own hold the span ends, the second loop, the gear shift and the stop
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| phase margin of the replica loop at the slow / fast end (deg) | at least 50 | 75.8 / 77.2 | 82.8 / 73.7 | 64.6 / 70.3 |
+| phase margin of the replica loop at the slow / fast end (deg) | at least 50 | 69.9 / 73.4 | 78.6 / 69.5 | 58.2 / 65.1 |
 | phase margin of the V-to-I loop, worst (deg) | at least 50 | 62.7 | 66.7 | 61.1 |
-| settling at the slow / fast span end (ns) | at most 40 | 113.6 / 42.9 | 147.9 / 56.2 | 109.6 / 35.5 |
-| duty at the slow / fast span end (%) | 45 to 55 | 51.2 / 51.0 | 51.2 / 52.6 | 49.6 / 49.1 |
-| largest excursion past a rail from EN (mV) | at most 300 | 158 | 154 | 159 |
-| READY after the last period outside 1% (ns) | at least 0 | 55.9 | 54.2 | 35.8 |
+| settling at the slow / fast span end (ns) | at most 40 | 124.2 / 42.1 | 150.7 / 53.1 | 109.8 / 35.5 |
+| duty at the slow / fast span end (%) | 45 to 55 | 51.2 / 51.0 | 51.2 / 52.7 | 49.6 / 49.0 |
+| largest excursion past a rail from EN (mV) | at most 300 | 159 | 155 | 161 |
+| READY after the last period outside 1% (ns) | at least 0 | 61.1 | 64.3 | 45.7 |
 | last CLK high pulse when EN falls (ns) | at least 1.125 | 1.275 | 1.303 | 1.188 |
 | shortest CLK high / low phase after EN (ns) | at least 1.125 | 1.259 / 1.211 | 1.279 / 1.185 | 1.101 / 1.145 |
 
 The control span is V(VCTRL) = 0.10 to 0.65 V, referred to VSS, at every corner and supply. On the drawn circuit
 the fast end at ss and 85 C keeps 2.5% over its limit, because the ring's nodes carry 32 to 33 fF of wiring where
 the schematic estimated 10 fF. The same wiring costs power: 400 MHz at tt needs V(VCTRL) = 0.362 V against 0.310 V
-on the schematic, and the circuit draws 6.437 mW against 5.904. The settle rows stay open, with the bias still too
-slow after EN at ss_cold and ff_hot and at the span ends, and so does the short first high phase at ff_hot,
-where the clock runs 5.5% fast until FILT rises (doc/failures.rst). The phase noise is an estimate from the ISF
-and .noise, because ngspice has no periodic noise
-analysis, and the stretch row's -98 dBc/Hz is missed (it gates nothing). A low-threshold or native device counts
-as blocking when more than 0.1 V stands between its drain and source with EN low. The locked row says half the
-supply, and we hold the design to the stricter rule because a low-threshold pass device with about 0.2 V across it
-leaks into its resistor.
+on the schematic. The replica that makes REP is therefore half a ring stage and the ring's dummy converter tails
+carry a quarter of their former current, and the circuit draws 5.807 mW at tt (top bench) against 6.437 before. The
+settle rows stay open, with the bias still too slow after EN at ss_cold and ff_hot and at the span ends, and so do
+the short first phases after EN (doc/failures.rst). The phase noise is an estimate from the ISF and .noise, because
+ngspice has no periodic noise analysis, and the stretch row's -98 dBc/Hz is missed (it gates nothing). A
+low-threshold or native device counts as blocking when more than 0.1 V stands between its drain and source with EN
+low. The locked row says half the supply, and we hold the design to the stricter rule because a low-threshold pass
+device with about 0.2 V across it leaks into its resistor.
 
 `make crossings` first ran before the ring was drawn and found two faults, both mended since: the converter
 stopped at 750 MHz at ss, -40 C with low R and C (its tails now carry twice the current), and A2 had 40.2 and
