@@ -22,6 +22,9 @@ VENB ENB 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 XEN ENB 0 0 VAUX VAUX EN sky130_fd_sc_hd__inv_1
 
 xchip VDD 0 EN IREF VCTRL CLK READY chrys
+* The clock-gating latch can rest either way in an operating point with EN low, and with ENL high the bias
+* would already run, so every run starts from the chip cold.
+.ic v(xchip.enl)=0
 CLOAD CLK 0 100f
 CREADY READY 0 5f
 

@@ -22,6 +22,9 @@ vcontrol vsource 0 {vset}
 rcontrol vsource vctrl 10k
 
 xchip vdd vss en iref vctrl clk ready chrys
+* The clock-gating latch can rest either way in an operating point with EN low, and with ENL high the bias
+* would already run, so every run starts from the chip cold.
+.ic v(xchip.enl)=0
 cload clk 0 100f
 cready ready 0 5f
 
