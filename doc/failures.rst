@@ -242,14 +242,16 @@ bench stopped at tt, because the copy that takes the test charge had drifted 0.2
 kick. The pn bench now starts both copies of the test charge from the stored orbit's state (Benches), and it
 ran at every corner.
 
-**Ring start after EN varies between runs at tt (open).** With GATE at edge 8 the top bench at tt read 41.8 ns
+**Ring start after EN varies between runs at tt.** With GATE at edge 8 the top bench at tt read 41.8 ns
 to settle against at most 40, FILT at 58.0 ns and 158 mV past a rail (signoff sim), where the same bench on the
 previous sequencer and clock gate read 10.87 ns, as in the CI run. In the new run CLK opened at 44.5 ns, because
-the ring sat still for about 20 ns after EN: a scratch copy at the same control keeps ICLK high from 8.2 to
-28.3 ns, with EN rising at 5.1 ns. The previous circuit does the same in that copy (8.2 to 28.2 ns), so the
-start time depends on the run and not on the clock gate. Once the ring starts late, the periods stay outside 1%
-until about 47 ns, so the previous gate would read about the same there. With EN low the ring nodes sit at VDD
-with P equal to N, so the start rests on small asymmetries. Not analysed yet.
+the ring sat still for about 20 ns after EN. A scratch copy of the top bench that wrote the waveforms (tt, EN at
+5.1 ns) shows why: VBNR stays below 40 mV until 12 ns, reaches 0.39 V at 20 ns and 0.67 V at 25 ns, and the ring
+starts at once when it gets there (P3 and N3 apart by 87 mV at 28 ns). So the ring does not rest on its balance
+point. The bias itself takes about 20 ns to wake from cold, which is most of the settle figure at tt (see
+"Settling after EN" above). The 10.9 ns runs had started warm: with EN low the clock-gating latch can rest with
+ENL high in the operating point, and the bias then runs before EN. Every bench that starts from EN low now sets
+ENL low in its operating point, so each run starts cold.
 
 Converter and driver
 --------------------
@@ -470,7 +472,8 @@ runs. A repeat of the CI run's top bench at tt read 10.9 ns, as the CI run did, 
 sixteen periods of 2.5 ns, so the ring ran at speed from EN on. The same deck with the search left out and V(VCTRL)
 set to the search's result started from everything off (FILT 58 ns after EN) and read 41.7 ns, with a rail
 excursion of 158 mV on the OTA's common source. With the half-size REP replica the full top bench also started from
-everything off and read 38.0 ns and 159 mV. Which state the operating point finds is not controlled by the bench.
+everything off and read 38.0 ns and 159 mV. Which state the operating point found was not controlled by the bench. Each bench that starts from EN low
+now holds ENL low in its operating point (``.ic``), so every run starts cold.
 
 **CLK swing read 105% of VDD.** The top bench took the swing from the peaks of CLK, which overshoot the rails on
 each edge. It now reads the levels at the middle of the high and low phases.
