@@ -41,7 +41,7 @@ foreach end 0 1
   if $end = 0
     alterparam vset=vslow
     let tfrom = 200n
-    let tstop = 250n
+    let tstop = 300n
   else
     alterparam vset=vfast
     let tfrom = 120n
