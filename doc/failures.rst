@@ -475,6 +475,22 @@ excursion of 158 mV on the OTA's common source. With the half-size REP replica t
 everything off and read 38.0 ns and 159 mV. Which state the operating point found was not controlled by the bench. Each bench that starts from EN low
 now holds ENL low in its operating point (``.ic``), so every run starts cold.
 
+**CI took 79 minutes against 30.** In the CI run of 9d8d75d chrys's spec check alone took 4455 s on eight cores.
+Most of it went to 20 tight time steps a period at reltol=1e-4 over windows longer than the figures need, to
+searches that ran a fixed number of steps after they had converged, and to the pn bench, which ran last. A span
+run at tt took 222 s at reltol=1e-4 and 144 s at 1e-3 with the same figures within 0.01%, while 100 ps steps at
+1e-3 moved the fast end 0.8% and were not kept. The options now hold reltol=1e-3 (the pn bench's .noise deck keeps
+1e-4), the span bench reads its fast end from 120 to 140 ns, the duty, top and stop searches stop once close to
+400 MHz, the start-up bench's span-end runs end at 350 and 200 ns and its ramp run takes steps up to 50 ps, and
+the longest benches start first. In the CI run of 6cbc371 the spec check took 1173 s and the whole of `.ci/run`
+about 22 minutes.
+
+**A mismatch sample missed the span bench's slow-end window.** With the slow end read from 200 to 250 ns, sample
+13 at tt started late (FILT at 160 ns) and its sixth rise of P3 came after 250 ns, so no figure was printed (CI
+run of 6cbc371). A rerun of the same deck up to 300 ns started earlier (FILT at 130 ns) and read 147.6 MHz, so
+the slow end's start time moves by tens of ns between numerically different runs. The slow end is read up to
+300 ns again.
+
 **CLK swing read 105% of VDD.** The top bench took the swing from the peaks of CLK, which overshoot the rails on
 each edge. It now reads the levels at the middle of the high and low phases.
 

@@ -33,35 +33,31 @@ less than 40 ns, so a tile can stop its clock whenever it idles.
 
 The ring and the bias are drawn in Magic (layout/chrys_ring.tcl and layout/chrys_bias.tcl, doc/design.rst). Each has
 a configuration of its own (signoff/chrys_ring.toml and signoff/chrys_bias.toml, each with one row on the block
-alone). Both passed `signoff run` (DRC, LVS, pex and
-their rows, and the ring's layout fault caught) in the CI run of 9d8d75d, and again with the half-size REP replica
-and the smaller dummy converter tails.
-Every whole-circuit bench simulates their extraction, with each transistor's fingers merged back into one
-device. The other blocks run on their schematics. Corners are tt (1.80 V, 27 C), ss_cold
-(1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+alone). Every whole-circuit bench simulates their extraction, with each transistor's fingers merged back into one
+device. The other blocks run on their schematics. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and
+C) and ff_hot (1.98 V, 85 C, low R and C).
 
-The figures below come from `signoff sim` runs of single benches on the drawn circuit after the replica on REP
-was halved and the ring's dummy converter tails were shrunk (2026-12-25): the top, span, startup, pm and off
-benches at every corner shown and 20 mismatch samples of the duty bench. The stop figures come from runs on the
-present clock gate and sequencer (GATE at ICLK edge 8) just before that change, and the pn figures from single
-runs of the present pn bench before it too. Rows that are not met stand in
-signoff/pending.
+The figures below come from the CI run of commit 6cbc371 (`.ci/run` on a clean clone, 2026-12-25, 22 minutes on
+eight cores). chrys_ring and chrys_bias passed there (DRC, LVS, pex, their rows and the ring's layout fault), and
+chrys failed on its open rows and on one mismatch sample of the span bench, whose slow end started late and
+missed the bench's measuring window. The window was widened again after that run (doc/failures.rst). Rows that
+are not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | freq_slow (MHz, -40 / 85 C) | at most 300 | 154.2 / 181.7 | 138.4 / 151.7 | 181.0 / 226.8 | met |
-| freq_fast (MHz, -40 / 85 C) | at least 500 | 620.9 / 581.3 | 549.1 / 512.5 | 717.7 / 667.0 | met |
-| startup (ns) | at most 100 | 41.1 | 56.5 | 26.5 | met |
-| settle at 400 MHz (ns) | at most 40 | 38.0 | 45.0 | 46.9 | missed |
-| duty at 400 MHz (%) | 45 to 55 | 50.95 | 51.94 | 49.38 | met |
-| duty, 20 mismatch samples (%) | 45 to 55 | 48.57 to 52.39 | | | met |
-| power at 400 MHz (mW) | at most 6 | 5.807 | | | met |
+| freq_fast (MHz, -40 / 85 C) | at least 500 | 620.2 / 581.0 | 547.7 / 512.4 | 716.7 / 666.2 | met |
+| startup (ns) | at most 100 | 76.6 | 93.4 | 44.7 | met |
+| settle at 400 MHz (ns) | at most 40 | 43.2 | 52.6 | 47.0 | missed |
+| duty at 400 MHz (%) | 45 to 55 | 51.11 | 51.89 | 49.60 | met |
+| duty, 20 mismatch samples (%) | 45 to 55 | 48.76 to 52.28 | | | met |
+| power at 400 MHz (mW) | at most 6 | 5.832 | | | met |
 | CLK swing (% of VDD) | at least 90 | 100 | 100 | 100 | met |
 | replica loop phase margin (deg) | at least 50 | 72.7 | 73.7 | 62.3 | met |
-| off current (uA) | at most 2 | | | 1.725 | met |
+| off current (uA) | at most 2 | | | 1.78 | met |
 | low-threshold devices blocking when off | 0 | | | 0 | met |
-| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -94.07 | -95.35 | -93.85 | met |
-| 1/f^3 corner, estimate (kHz), stretch | at most 500 | 14.3 | 11.3 | 12.0 | met |
+| phase noise at 1 MHz, estimate (dBc/Hz) | at most -92 | -94.08 | -95.38 | -93.84 | met |
+| 1/f^3 corner, estimate (kHz), stretch | at most 500 | 16.2 | | | met |
 | model error (%) | at most 3 | | | | not built |
 | ready counter and its flow | | | | | not built |
 
@@ -69,22 +65,28 @@ Rows of our own hold the span ends, the second loop, the gear shift and the stop
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| slow / fast end over 20 mismatch samples (MHz) | at most 300 / at least 500 | 112.1 to 243.9 (19 samples) / 566.1 to 636.9 | | |
 | phase margin of the replica loop at the slow / fast end (deg) | at least 50 | 69.9 / 73.4 | 78.6 / 69.5 | 58.2 / 65.1 |
 | phase margin of the V-to-I loop, worst (deg) | at least 50 | 62.7 | 66.7 | 61.1 |
-| settling at the slow / fast span end (ns) | at most 40 | 124.2 / 42.1 | 150.7 / 53.1 | 109.8 / 35.5 |
-| duty at the slow / fast span end (%) | 45 to 55 | 51.2 / 51.0 | 51.2 / 52.7 | 49.6 / 49.0 |
-| largest excursion past a rail from EN (mV) | at most 300 | 159 | 155 | 161 |
-| READY after the last period outside 1% (ns) | at least 0 | 61.1 | 64.3 | 45.7 |
-| last CLK high pulse when EN falls (ns) | at least 1.125 | 1.275 | 1.303 | 1.188 |
-| shortest CLK high / low phase after EN (ns) | at least 1.125 | 1.259 / 1.211 | 1.279 / 1.185 | 1.101 / 1.145 |
+| settling at the slow / fast span end (ns) | at most 40 | 130.3 / 42.2 | 151.0 / 56.9 | 114.3 / 35.6 |
+| duty at the slow / fast span end (%) | 45 to 55 | 51.3 / 51.2 | 51.4 / 53.0 | 49.5 / 49.7 |
+| largest excursion past a rail from EN (mV) | at most 300 | 159 | 154 | 161 |
+| READY after the last period outside 1% (ns) | at least 0 | 56.0 | 56.7 | 45.6 |
+| last CLK high pulse when EN falls (ns) | at least 1.125 | 1.275 | 1.305 | 1.204 |
+| shortest CLK high / low phase after EN (ns) | at least 1.125 | 1.275 / 1.220 | 1.304 / 1.208 | 1.137 / 1.183 |
+
+The benches start every run cold, with the clock-gating latch held closed in the operating point. Earlier runs
+could start with the bias already awake, which is why an older run read 10.9 ns of settling at tt. The start-up
+row at ss_cold keeps 6.6 ns to its limit, because CLK now opens at the eighth ICLK edge so that the first cycles
+are not short.
 
 The control span is V(VCTRL) = 0.10 to 0.65 V, referred to VSS, at every corner and supply. On the drawn circuit
 the fast end at ss and 85 C keeps 2.5% over its limit, because the ring's nodes carry 32 to 33 fF of wiring where
 the schematic estimated 10 fF. The same wiring costs power: 400 MHz at tt needs V(VCTRL) = 0.362 V against 0.310 V
 on the schematic. The replica that makes REP is therefore half a ring stage and the ring's dummy converter tails
-carry a quarter of their former current, and the circuit draws 5.807 mW at tt (top bench) against 6.437 before. The
-settle rows stay open, with the bias still too slow after EN at ss_cold and ff_hot and at the span ends, and so do
-the short first phases after EN (doc/failures.rst). The phase noise is an estimate from the ISF and .noise, because
+carry a quarter of their former current, and the circuit draws 5.832 mW at tt against 6.437 before. The settle
+rows stay open, because the bias takes about 20 ns to wake from cold after EN and settles slowly at ss_cold, ff_hot
+and the span ends (doc/failures.rst). The phase noise is an estimate from the ISF and .noise, because
 ngspice has no periodic noise analysis, and the stretch row's -98 dBc/Hz is missed (it gates nothing). A
 low-threshold or native device counts as blocking when more than 0.1 V stands between its drain and source with EN
 low. The locked row says half the supply, and we hold the design to the stricter rule because a low-threshold pass
@@ -100,7 +102,8 @@ left it unjudged): the slow end reaches at most 252.9 MHz (fs, 85 C), the fast e
 61.9 to 68.0 degrees, and the first full-swing cycle comes at most 40.1 ns after EN or the ramp's end (ss, -40 C,
 low R and C). It missed settle_slow at every crossing (117.2 to 149.9 ns) and settle_fast at three (up to 50.3 ns),
 which the settle rows already hold open. off_lowvt counted 22 devices at ss, -40 C with low R and C, where leakage
-is too small to pull the inner nodes to a rail (the row is bounded at ff_hot, where it reads 0).
+is too small to pull the inner nodes to a rail (the row is bounded at ff_hot, where it reads 0). The clock gate, the
+sequencer's GATE edge and the REP replica changed after that pass, and the crossings have not been run since.
 
 ## Commands
 
