@@ -162,8 +162,8 @@ Start-up sequencer
 The sequencer counts rising edges of the internal clock ICLK and raises its outputs in turn. All three are cleared
 while ENL is low or the supply detector holds the clear. For the first 15 to 20 ns after the ring starts, VBP is
 still falling from VDD and the clock runs up to 20% fast, so at 400 MHz the first cycles have phases of 0.9 to 1.1
-ns. GATE waits for edge 8, and from edge 9 on every phase at tt and ss_cold is at least 1.17 ns (stop bench). At
-ff_hot the high phase reads 1.101 ns there, because the clock also runs 5.5% fast until FILT rises.
+ns. GATE waits for edge 8, and from edge 9 on every phase is at least 1.137 ns, the high phase at ff_hot, where
+the clock also runs about 5% fast until FILT rises (stop bench, CI run of 6cbc371).
 
 .. list-table::
    :header-rows: 1
