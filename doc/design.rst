@@ -163,7 +163,7 @@ The sequencer counts rising edges of the internal clock ICLK and raises its outp
 while ENL is low or the supply detector holds the clear. For the first 15 to 20 ns after the ring starts, VBP is
 still falling from VDD and the clock runs up to 20% fast, so at 400 MHz the first cycles have phases of 0.9 to 1.1
 ns. GATE waits for edge 8, and from edge 9 on every phase is at least 1.137 ns, the high phase at ff_hot, where
-the clock also runs about 5% fast until FILT rises (stop bench, CI run of 6cbc371).
+the clock also runs about 5% fast until FILT rises (stop bench, CI run of b42c7d2).
 
 .. list-table::
    :header-rows: 1

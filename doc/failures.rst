@@ -483,7 +483,8 @@ run at tt took 222 s at reltol=1e-4 and 144 s at 1e-3 with the same figures with
 1e-4), the span bench reads its fast end from 120 to 140 ns, the duty, top and stop searches stop once close to
 400 MHz, the start-up bench's span-end runs end at 350 and 200 ns and its ramp run takes steps up to 50 ps, and
 the longest benches start first. In the CI run of 6cbc371 the spec check took 1173 s and the whole of `.ci/run`
-about 22 minutes.
+about 22 minutes, and in the CI run of b42c7d2, with the span's slow end read up to 300 ns again, 1288 s and
+1405 s.
 
 **A mismatch sample missed the span bench's slow-end window.** With the slow end read from 200 to 250 ns, sample
 13 at tt started late (FILT at 160 ns) and its sixth rise of P3 came after 250 ns, so no figure was printed (CI

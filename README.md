@@ -37,11 +37,10 @@ alone). Every whole-circuit bench simulates their extraction, with each transist
 device. The other blocks run on their schematics. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and
 C) and ff_hot (1.98 V, 85 C, low R and C).
 
-The figures below come from the CI run of commit 6cbc371 (`.ci/run` on a clean clone, 2026-12-25, 22 minutes on
-eight cores). chrys_ring and chrys_bias passed there (DRC, LVS, pex, their rows and the ring's layout fault), and
-chrys failed on its open rows and on one mismatch sample of the span bench, whose slow end started late and
-missed the bench's measuring window. The window was widened again after that run (doc/failures.rst). Rows that
-are not met stand in signoff/pending.
+The figures below come from the CI run of commit b42c7d2 (`.ci/run` on a clean clone, 2026-12-25, 1405 s on
+eight cores, ending SIGNOFF OPEN for chrys with every miss on signoff/pending, and SIGNOFF PASS for chrys_ring and
+chrys_bias, their DRC, LVS, pex and rows and the ring's layout fault included). Rows that are not met stand in
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -65,7 +64,7 @@ Rows of our own hold the span ends, the second loop, the gear shift and the stop
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| slow / fast end over 20 mismatch samples (MHz) | at most 300 / at least 500 | 112.1 to 243.9 (19 samples) / 566.1 to 636.9 | | |
+| slow / fast end over 20 mismatch samples (MHz) | at most 300 / at least 500 | 108.9 to 243.9 / 566.1 to 636.9 | | |
 | phase margin of the replica loop at the slow / fast end (deg) | at least 50 | 69.9 / 73.4 | 78.6 / 69.5 | 58.2 / 65.1 |
 | phase margin of the V-to-I loop, worst (deg) | at least 50 | 62.7 | 66.7 | 61.1 |
 | settling at the slow / fast span end (ns) | at most 40 | 130.3 / 42.2 | 151.0 / 56.9 | 114.3 / 35.6 |
