@@ -95,14 +95,16 @@ device with about 0.2 V across it leaks into its resistor.
 stopped at 750 MHz at ss, -40 C with low R and C (its tails now carry twice the current), and A2 had 40.2 and
 43.6 degrees at sf and fs (RZ). A pass on the drawn circuit then found the supply detector still clearing the
 sequencer at the end of the 1 us ramp at ss, -40 C with low R and C, mended by a wider sensing NMOS. The whole
-target then ran through on commit ae5ac5a (2026-12-25). It met every freq, phase-margin, startup and duty row, and
-off_current wherever it was judged (at ss, -40 C with low R and C signoff read its 0.0005 uA as a unit slip and
-left it unjudged): the slow end reaches at most 252.9 MHz (fs, 85 C), the fast end at least 536.1 MHz (sf, 85 C), A2 has
-61.9 to 68.0 degrees, and the first full-swing cycle comes at most 40.1 ns after EN or the ramp's end (ss, -40 C,
-low R and C). It missed settle_slow at every crossing (117.2 to 149.9 ns) and settle_fast at three (up to 50.3 ns),
-which the settle rows already hold open. off_lowvt counted 22 devices at ss, -40 C with low R and C, where leakage
-is too small to pull the inner nodes to a rail (the row is bounded at ff_hot, where it reads 0). The clock gate, the
-sequencer's GATE edge and the REP replica changed after that pass, and the crossings have not been run since.
+target ran through again on the circuit of b42c7d2 (2026-12-25, after the new clock gate, the later GATE and the
+half-size REP replica). It met every freq, phase-margin, startup and duty row: the slow end reaches at most
+254.7 MHz (fs, 85 C), the fast end at least 534.6 MHz (sf, 85 C), the loops keep 61.7 degrees or more (the
+replica loop at the slow end at ff, 85 C, 1.62 V), the first full-swing cycle comes at most 81.2 ns after EN or the
+ramp's end (sf), and duty_fast reaches 54.09% at ss, -40 C with low R and C, the row closest to its limit.
+off_current was met wherever it was judged (at ss, -40 C with low R and C signoff read its 0.0005 uA as a unit
+slip and left it unjudged). The run missed settle_slow at every crossing (119.7 to 146.6 ns) and settle_fast at
+three (up to 47.9 ns), which the settle rows already hold open. off_lowvt counted 24 devices at ss, -40 C with low
+R and C, where leakage is too small to pull the inner nodes to a rail (the row is bounded at ff_hot, where it reads
+0).
 
 ## Commands
 
