@@ -118,8 +118,8 @@ make images     # outside CI: doc/CELL_layout.png of each drawn block
 make ramp       # outside CI: a 100 us supply ramp with EN high
 ```
 
-`make mismatch` ran on the circuit of b42c7d2 (2026-12-25, 200 fixed-seed samples at tt, about 90 minutes on
-eight cores). Duty at 400 MHz spread from 48.28 to 53.02% (mean 51.02%, standard deviation 0.94%), the slow end
+`make mismatch` ran on the circuit of b42c7d2 (2026-12-25, 200 fixed-seed samples at tt, 88 minutes on
+eight cores beside a crossings run for the first 47). Duty at 400 MHz spread from 48.28 to 53.02% (mean 51.02%, standard deviation 0.94%), the slow end
 from 93.3 to 263.1 MHz and the fast end from 546.2 to 669.8 MHz, all within their limits. `make ramp` (a 100 us
 supply ramp, about 2M time steps of at most 50 ps) has not been run; signoff/pending holds a 2 us ramp's figures.
 
