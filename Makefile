@@ -9,7 +9,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all design netlist layout merged images sim test check crossings ramp mismatch clean
+.PHONY: all design netlist layout merged flow seq images sim test check crossings ramp mismatch clean
 
 all: netlist
 
@@ -45,8 +45,24 @@ build/merged/%.spice: build/layout/%.gds pex/fingers.tcl $(NETLISTS)
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { tail -n 20 build/merged/$*.log; exit 1; }
 	tclsh pex/fingers.tcl build/extracted/$*.spice $@
 
-# what every whole-circuit bench reads: the schematics and the drawn blocks' merged extraction
-design: netlist layout merged
+# the sequencer through the stock OpenROAD flow, and its routed netlist as kit cells
+SEQ_RESULTS := build/flow/results/sky130hd/chrys_seq/base
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: $(SEQ_RESULTS)/6_final.v
+
+$(SEQ_RESULTS)/6_final.v: rtl/chrys_seq.sv flow/config.mk flow/chrys_seq.sdc flow/run.tcl
+	rm -rf build/flow
+	tclsh flow/run.tcl
+
+seq: build/seq/chrys_seq.spice
+
+build/seq/chrys_seq.spice: $(SEQ_RESULTS)/6_final.v pex/routed.tcl
+	@mkdir -p $(@D)
+	tclsh pex/routed.tcl $< $(KIT_SPICE) $@ $(SEQ_RESULTS)/6_final.spef
+
+# what every whole-circuit bench reads: the schematics, the drawn blocks' merged extraction and the routed sequencer
+design: netlist layout merged seq
 
 sim: design
 	signoff sim signoff/chrys.toml top --corner tt

@@ -100,7 +100,10 @@ proc netlist::element {line} {
 proc netlist::load {paths} {
     set library [dict create]
     set origin [dict create]
-    foreach path $paths {
+    # files named by .include join the list, so a netlist may pull in another as it is
+    for {set index 0} {$index < [llength $paths]} {incr index} {
+        set path [lindex $paths $index]
+        if {$index > 100} {error "more than 100 files through .include from [lindex $paths 0]"}
         set name ""
         foreach line [statements $path] {
             if {[catch {words $line} words]} {error "$words in $path"}
@@ -126,6 +129,12 @@ proc netlist::load {paths} {
                     dict set library $name $cell
                     dict set origin $name $path
                     set name ""
+                }
+                .include {
+                    if {$name ne ""} {error ".include inside $name in $path"}
+                    set included [string trim [lindex $words 1] {"'}]
+                    if {$included eq ""} {error ".include without a file in $path"}
+                    lappend paths [file join [file dirname $path] $included]
                 }
                 default {
                     if {$name eq ""} continue

@@ -31,6 +31,14 @@ test xschem-top {the commented .subckt of xschem's top cell comes back} {
     lindex [dict get [load_case isf_cells.spice] chrys_ring] 0
 } {p0 p1 p2 p3 n0 n1 n2 n3 vbn vbp vbd vdd vss}
 
+test include-follows {a file named by .include is read, relative to the including file} {
+    set library [load_case netlist_include.spice]
+    list [lsort [dict keys $library]] [lindex [dict get $library inv] 0]
+} {{inv pair} {a y vdd vss}}
+test include-missing {an included file that is missing fails} -body {
+    load_case netlist_include_missing.spice
+} -returnCodes error -match glob -result {cannot read netlist *netlist_no_such_file.spice}
+
 # Flattening
 test flatten-names {devices carry ngspice's flattened names and nodes} {
     set devices [netlist::flatten [load_case netlist_cells.spice] top {vdd 0 a y} xtop]
