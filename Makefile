@@ -9,7 +9,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all design netlist layout merged flow seq images sim test check crossings ramp mismatch clean
+.PHONY: all design netlist layout merged flow seq model images sim test check crossings ramp mismatch clean
 
 all: netlist
 
@@ -60,6 +60,13 @@ seq: build/seq/chrys_seq.spice
 build/seq/chrys_seq.spice: $(SEQ_RESULTS)/6_final.v pex/routed.tcl
 	@mkdir -p $(@D)
 	tclsh pex/routed.tcl $< $(KIT_SPICE) $@ $(SEQ_RESULTS)/6_final.spef
+
+# the Verilog-A model, for decks that stand it in for the transistors (the model bench compiles its own copy)
+model: build/model/chrys.osdi
+
+build/model/chrys.osdi: model/chrys.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # what every whole-circuit bench reads: the schematics, the drawn blocks' merged extraction and the routed sequencer
 design: netlist layout merged seq
