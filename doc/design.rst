@@ -35,8 +35,12 @@ Blocks
        makes ENL and passes GATE
    * - Sequencer
      - chrys_seq
-     - kit cells: a clear synchroniser, a counter on the internal clock that raises GATE at edge 8, FILT
-       at 16 and READY at 32, and a supply-level detector that holds the clear while VDD is low
+     - SystemVerilog through the stock flow: a clear synchroniser and a counter on the internal clock that
+       raises GATE at edge 8, FILT at 16 and READY at 32
+   * - Supply detector
+     - chrys_supply
+     - a supply-level detector of standard-threshold devices that holds the sequencer's clear while VDD is
+       low with EN high
    * - Driver
      - chrys_driver
      - tapered inverters into 100 fF
@@ -160,10 +164,10 @@ Start-up sequencer
 ------------------
 
 The sequencer counts rising edges of the internal clock ICLK and raises its outputs in turn. All three are cleared
-while ENL is low or the supply detector holds the clear. For the first 15 to 20 ns after the ring starts, VBP is
-still falling from VDD and the clock runs up to 20% fast, so at 400 MHz the first cycles have phases of 0.9 to 1.1
-ns. GATE waits for edge 8, and from edge 9 on every phase is at least 1.137 ns, the high phase at ff_hot, where
-the clock also runs about 5% fast until FILT rises (stop bench, CI run of b42c7d2).
+while ENL is low or the supply detector (chrys_supply) holds SUPOK low. For the first 15 to 20 ns after the ring
+starts, VBP is still falling from VDD and the clock runs up to 20% fast, so at 400 MHz the first cycles have phases
+of 0.9 to 1.1 ns. GATE waits for edge 8, and from edge 9 on every phase is at least 1.137 ns, the high phase at
+ff_hot, where the clock also runs about 5% fast until FILT rises (stop bench, CI run of b42c7d2).
 
 .. list-table::
    :header-rows: 1
@@ -181,19 +185,66 @@ the clock also runs about 5% fast until FILT rises (stop bench, CI run of b42c7d
      - 32
      - tells the tile that the clock has settled
 
-The clear is released through two kit flops on ICLK, because the first ICLK edge can fall inside a flop's recovery
-time (0.68 ns at ss, -40 C), and a late release then costs one cycle rather than a wrong count. The counter is a
-four-bit ripple counter whose second bit is set while cleared, so it stands at 2 when the clear flops release it
-(ARM) and wraps at edges 16 and 32. FILT and READY are flops clocked by the wrap. GATE is a flop on ICLK whose input
-is high once the count reaches 7 and holds itself high after that, so it rises at edge 8. The count reaches 7 by a
-change of the first bit alone, so that input settles one flop delay after edge 7. Once READY is high the first bit
-is held cleared and only the clear and GATE flops still see ICLK.
+The logic is written in SystemVerilog (rtl/chrys_seq.sv) and taken through the kit's stock OpenROAD flow on
+sky130hd by flow/run.tcl. The edge counts are parameters (GATE_EDGE, FILT_EDGE and READY_EDGE). The routed
+netlist is turned into a subcircuit of kit cells by pex/routed.tcl, with each net's wire capacitance from the flow's
+SPEF as one capacitor to VSS, and every whole-circuit bench simulates that netlist (``make seq``).
+
+The clear is released through two flops on ICLK, because the first ICLK edge can fall inside a flop's recovery
+time (0.68 ns at ss, -40 C), and a late release then costs one cycle rather than a wrong count. The released clear
+(ARM) rises on edge 2. The count is a four-bit ripple counter that is preset to 2 while cleared: its first bit
+toggles on ICLK, and each bit above toggles on the fall of the one below. The top bit falls on each wrap, at
+edges 16 and 32, and clocks FILT and then READY. GATE is a flop on ICLK that sets once the count reads 7, so it
+rises at edge 8. It is cleared with the synchroniser rather than by ARM, because a clear released by ARM falls
+inside the flop's removal time at the slow corner. Once READY is high the first bit is held cleared, and only the
+synchroniser and GATE still see ICLK. The preset follows from FILT_EDGE, so READY always comes 16 edges after
+FILT, and the RTL refuses counts that the timing constraints below do not cover.
+
+A kit flop's clock-to-output delay and setup time take 1.2 ns at ss, -40 C against a fastest ICLK of 1.83 ns
+there, so a synchronous binary counter does not fit. A first version counted with a Johnson counter and a
+thermometer of its carries, every flop on ICLK. It met timing but carried 655 transistors, and the whole-circuit
+transients ran twice as long (doc/failures.rst). The ripple counter keeps four flops on ICLK and 342 transistors.
+
+.. list-table:: Sequencer figures (logic and flow benches, routed netlist)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Icarus checks, RTL and routed netlist
+     - 1473 and 1474, no failure, no unknown output after reset
+   * - routing DRC violations
+     - 0
+   * - worst slack at the slow corner (ss, 1.60 V, -40 C, 1.80 ns, 5% derate)
+     - 0.072 ns
+   * - worst slack at the fast corner (ff, 1.95 V, 100 C, 1.35 ns, 5% derate)
+     - 0.161 ns
+   * - cells, flops, transistors
+     - 23, 9, 342
+
+Each corner is timed at a period just under its own fastest ICLK, one corner loaded at a time. Every ripple stage
+has a generated clock, so its toggle and FILT and READY are timed. The timing exceptions follow from the order in
+which things move:
+
+- ENL and SUPOK reach only the synchroniser and GATE, whose inputs are low when the clear is released, so they
+  are not timed.
+- ARM releases the ripple stages while their clocks stand still (the first bit toggles one ICLK period after ARM
+  rises), and READY only ever asserts the first bit's clear, so neither is timed against the ripple clocks.
+- GATE rises on a change of the first bit alone. The second and third bits have two ICLK periods to reach it and
+  the top bit is false-pathed, since it first moves after GATE is high.
+- FILT and READY drive the filter switches and the READY pin, where no ICLK flop samples them, so their ports are
+  not timed. GATE must settle within one period, because it feeds the clock-gating latch.
+
+The Icarus testbench (benches/chrys_seq_tb.sv) wraps the logic with a behavioural ring that starts a few
+nanoseconds after ENL, runs its first periods off the settled one and stops only while ICLK is low, as the
+clock-gating latch does. It toggles EN at random (fixed seed), drops EN in every phase of the count, clears
+through SUPOK in the middle of a count, and starts from unknown flops as a supply ramp leaves them.
 
 The supply detector clears the sequencer during a supply ramp with EN high, where ENL alone would let it count
-at a supply too low for the loops. A standard-threshold NMOS (W = 1.2 um, L = 4 um) looks at a poly divider at 0.66
-of VDD and pulls its drain resistor down once VDD is high enough. A PMOS across part of the divider adds about 45 mV
-of hysteresis after release. MIM capacitors divide like the resistors, so the divider is right as soon as EN rises
-and on a fast ramp. The detector's own supply switch opens while EN is low, so it draws nothing then.
+at a supply too low for the loops. It is a leaf schematic of its own (chrys_supply). A standard-threshold NMOS
+(W = 1.2 um, L = 4 um) looks at a poly divider at 0.66 of VDD and pulls its drain resistor down once VDD is high
+enough. A PMOS across part of the divider adds about 45 mV of hysteresis after release. MIM capacitors divide like
+the resistors, so the divider is right as soon as EN rises and on a fast ramp. The detector's own supply switch
+opens while EN is low, so it draws nothing then.
 
 The release point follows the NMOS threshold and the poly resistors, so it spreads 0.3 V over the corners and the
 crossings. The NMOS is sized so that the worst of them, ss at -40 C with low R and C, still releases 0.12 V
@@ -215,9 +266,44 @@ below 1.62 V.
    * - ff, 85 C, high R and C
      - 1.20
 
-These are DC sweeps of a scratch deck holding only the sequencer. On the whole circuit with a 1 us ramp at ss,
--40 C with low R and C, GATE rose at 0.98 us (VDD at 1.59 V), a scratch copy of the start-up bench's ramp run.
-With the first NMOS (W = 1 um) the release there sat at 1.61 V, and GATE never rose (see doc/failures.rst).
+These are DC sweeps of a scratch deck holding only the detector and the schematic sequencer of the first cut. On
+the whole circuit with a 1 us ramp at ss, -40 C with low R and C, GATE rose at 0.98 us (VDD at 1.59 V), a scratch
+copy of the start-up bench's ramp run. With the first NMOS (W = 1 um) the release there sat at 1.61 V, and GATE
+never rose (see doc/failures.rst).
+
+Verilog-A model
+---------------
+
+model/chrys.va describes CHRYS from its pins, for runs too long for the transistors. It is compiled with
+OpenVAF, and OpenVAF's simulator interface is continuous in time, so the model uses no events. Its state lives
+on three internal nodes: a timer that counts nanoseconds from EN, the frequency, and the phase in cycles, each
+held by ddt. The equations are:
+
+- I_C = V(VCTRL)/R_C, and the settled frequency f = f_ref (I_C/I_ref)^a exp(b ln^2(I_C/I_ref)) with
+  I_ref = 20 uA.
+- After EN the ring starts after a delay, a fraction above f, and relaxes toward f with the loop's time
+  constant. FILT adds a small step at edge 16.
+- The phase integrates the frequency. ICLK edge k comes at phase k, so GATE, FILT and READY rise at phases 8,
+  16 and 32 through smooth steps.
+- CLK is high for the duty fraction of each cycle (a smooth step of cos(2 pi phase) against cos(pi duty)), and
+  low until GATE and while EN is low.
+- The supply current is a straight line in frequency while EN is high and a constant when it is low.
+
+The model bench (benches/model.tcl) fits these parameters at each corner from the transistors and then checks
+the model. It runs the whole circuit, with the drawn ring and bias extracted and the routed sequencer, at nine
+controls spread evenly over the span, and reads each run's settled frequency, duty cycle and supply current in a
+window after FILT. R_C comes from a copy of the kit's resistor chain between VR and VSS, found in the netlist and
+held at V(VR) in the same run, so the fit follows the resistor corners. The law's three parameters (f_ref, a and
+b) are a least-squares fit of ln f against ln(V(VCTRL)/R_C) at the two span ends and three controls between them.
+The delay, the time constant and the start error come from the run nearest the middle of the span. The model then
+runs in ngspice at the other four controls, and its own CLK waveform is measured in the same window as the
+transistors'. model_error is the largest difference of the four. The bench writes the nine controls with both
+frequencies into model.csv in its run folder.
+
+The law's exponent a is 0.69 at tt (model bench, signoff sim at tt). A single exponential is a rough picture of
+the wake: the ring starts up to 45% fast and relaxes in 3 to 7 ns, and at ss_cold about 1% of overshoot follows.
+The frequency is what the model is held to, and its first CLK edge at 0.375 V comes within 0.3 ns of the
+transistors' at tt (a single run).
 
 Ring layout
 -----------

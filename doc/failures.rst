@@ -313,6 +313,24 @@ run, and by that run's edges edge 11 would put it near 104 ns. A delay from an R
 move it 1.6 times over the corners. Long enough at ff_hot (35 ns from EN), it would hold CLK until 56 ns at
 ss_cold, past the 51.6 ns that the settle row reads there. The row stays open until the step at FILT is found.
 
+Sequencer
+---------
+
+**The first routed sequencer doubled every whole-circuit transient.** The first SystemVerilog sequencer counted
+with a four-bit Johnson counter, a thermometer of its carries and a flag flop ahead of each output, so that every
+path from flop to flop was one gate deep at ss, -40 C. The routed block held 16 flops, a clock gate and three 8x
+clock buffers, 655 transistors against 296 in the kit-cell schematic it replaced. The transistor count, not the
+switching, sets the cost of each time step: one 140 ns run of the whole circuit at tt and V(VCTRL) = 0.375 V took
+67 s against 35.6 s with the schematic sequencer, with the same 7035 time points (scratch copy of the model bench's
+deck). The model bench took about 2 min a control against 1 min. The counter is now a ripple counter preset while
+cleared, as the schematic had it, with generated clocks on its stages in the timing constraints and the flow's
+clock tree built from 2x buffers. It has 9 flops and 342 transistors, and the same run takes 38.8 s with the first
+CLK edge within 10 ps of the schematic's.
+
+**GATE's clear at the slow corner.** With GATE cleared by ARM, as in the schematic, ARM's release reached GATE's
+flop 1.29 ns after the ICLK edge against a removal time of 1.37 ns at ss, 1.60 V, -40 C (flow bench, -0.08 ns).
+GATE's input is low while ARM is, so GATE is now cleared with the synchroniser.
+
 Phase noise
 -----------
 

@@ -8,8 +8,6 @@ export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(CHRYS_ROOT)/rtl/chrys_seq.sv
-# OPENROAD_CLKGATE becomes the kit's clock gate, sky130_fd_sc_hd__dlclkp_1
-export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(CHRYS_ROOT)/flow/chrys_seq.sdc
 
 # ss at 1.60 V, -40 C and ff at 1.95 V, 100 C, the kit's nearest to the circuit's slow and fast ends
@@ -33,3 +31,7 @@ export DONT_BUFFER_PORTS = 1
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.2
 export OR_SEED = 1
+
+# The tree drives four flops, so the smallest clock buffer is enough, and it keeps the routed block light in the
+# whole-circuit transients.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
