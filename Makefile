@@ -9,7 +9,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all design netlist layout merged flow seq model images sim test check crossings ramp mismatch clean
+.PHONY: all design netlist layout merged flow seq model images plots stages sim test check crossings ramp mismatch clean
 
 all: netlist
 
@@ -34,6 +34,14 @@ images: $(patsubst build/layout/%.gds,doc/%_layout.png,$(GDS))
 
 doc/%_layout.png: build/layout/%.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
+
+# Outside CI: the datasheet's curves from the run folders of a signoff run (model at every corner, top and pn at
+# tt), drawn with Debian's matplotlib
+PLOT_RUNS := build/signoff/chrys/spec
+
+plots:
+	@dpkg -s python3-matplotlib > /dev/null 2>&1 || { apt-get update -q && apt-get install -y -q python3-matplotlib; }
+	/usr/bin/python3 doc/plots.py $(addprefix --runs ,$(PLOT_RUNS)) --out doc
 
 # Magic's extraction through signoff, with each transistor's fingers merged into one device
 MERGED := $(patsubst build/layout/%.gds,build/merged/%.spice,$(GDS))
@@ -103,6 +111,18 @@ ramp: design
 	@mkdir -p build/ramp
 	signoff sim benches/crossings.toml ramp --corner tt -j 1 --out build/ramp/run > build/ramp/log 2>&1; status=$$?; \
 	tail -n 3 build/ramp/log; exit $$status
+
+# Outside CI: the pn bench on rings of 3, 4 and 5 stages typed from the ring's schematic, at tt, for the ISF
+# against N (about 6 minutes each)
+STAGES := 3 4 5
+
+stages: design
+	tclsh isf/stages.tcl $(STAGES)
+	@for count in $(STAGES); do \
+	  signoff sim build/report/n$$count/pn.toml pn --corner tt --samples 0 -j 1 --out build/report/runs/n$$count \
+	    > build/report/n$$count/pn.log 2>&1 || { tail -n 5 build/report/n$$count/pn.log; exit 1; }; \
+	  echo "N = $$count:"; grep -h 'Phase-noise estimate\|pn_1mhz_dbc' build/report/n$$count/pn.log; \
+	done
 
 MISMATCH_SAMPLES := 200
 

@@ -633,12 +633,12 @@ proc model::main {} {
     # comparison
     set rows {}
     set handle [open [file join $directory model.csv] w]
-    puts $handle "vctrl_v,transistor_mhz,model_mhz,use"
+    puts $handle "vctrl_v,transistor_mhz,model_mhz,use,duty_pct,supply_ma"
     set index 0
     foreach entry $results frequency $model {
         set use [expr {$index in $compare_indices ? "compare" : "fit"}]
-        puts $handle [format "%.4f,%.3f,%.3f,%s" [dict get $entry control] [expr {[dict get $entry frequency] / 1e6}] \
-            [expr {$frequency / 1e6}] $use]
+        puts $handle [format "%.4f,%.3f,%.3f,%s,%.3f,%.4f" [dict get $entry control] [expr {[dict get $entry frequency] / 1e6}] \
+            [expr {$frequency / 1e6}] $use [expr {[dict get $entry duty] * 100}] [expr {[dict get $entry idd] * 1e3}]]
         puts [format "%.4f V (%s): transistors %.2f MHz, model %.2f MHz, I_C %.3f uA, duty %.2f%%, supply %.3f mA" \
             [dict get $entry control] $use [expr {[dict get $entry frequency] / 1e6}] [expr {$frequency / 1e6}] \
             [expr {[dict get $entry current] * 1e6}] [expr {[dict get $entry duty] * 100}] [expr {[dict get $entry idd] * 1e3}]]

@@ -83,6 +83,10 @@ end
 save $railnodes
 alter @vcs[dc] = vnow
 tran 20p 255n
+* waveforms for the datasheet's settling plot (make plots)
+set wr_singlescale
+set wr_vecnames
+wrdata top_wave.txt v(en) v(clk) v(xchip.filt) v(ready)
 meas tran ten when v(en)=$&vhalf rise=1
 meas tran tfilt when v(xchip.filt)=$&vhalf rise=1
 let tready = 0

@@ -43,6 +43,10 @@ proc extract::options {argv} {
     foreach {name value} $argv {
         switch -- $name {
             --top {set top $value}
+            --jobs {
+                if {![string is integer -strict $value] || $value < 1} {error "--jobs takes a count, not \"$value\""}
+                variable jobs $value
+            }
             default {error "unknown option $name"}
         }
     }
@@ -184,7 +188,7 @@ proc extract::deck {name title body control {options {}}} {
     return $path
 }
 
-# Runs decks, at most two at once, and fails on any simulator error
+# Runs decks, at most jobs at once, and fails on any simulator error
 proc extract::simulate {decks} {
     variable jobs
     variable pending $decks
@@ -409,7 +413,16 @@ proc extract::load_design {} {
     dict set design sequencer $sequencer
     set ring [lindex $rings 0]
     set ringports [lindex [dict get $library chrys_ring] 0]
-    foreach port {p0 p1 p2 p3 n0 n1 n2 n3 vbn vbp vbd vdd vss} {
+    # ring nodes in the order P0 to Pn, then N0 to Nn, so a ring of any length reads the same way
+    set order {}
+    foreach side {p n} {
+        for {set stage 0} {"$side$stage" in $ringports} {incr stage} {lappend order $side$stage}
+    }
+    if {[llength $order] < 6 || [llength $order] % 2} {
+        error "chrys_ring has ring ports [join $order], expected P0 to Pn and N0 to Nn of three stages or more"
+    }
+    dict set design order $order
+    foreach port [concat $order {vbn vbp vbd vdd vss}] {
         set index [lsearch -exact $ringports $port]
         if {$index < 0} {error "chrys_ring has no port [string toupper $port]"}
         dict set ring $port $index
@@ -1032,6 +1045,7 @@ proc extract::main {argv} {
     variable offset
     variable group_size
     variable run_count
+    variable design
     options $argv
     variable top
     set work [file normalize $::env(SIGNOFF_DIR)]
@@ -1080,7 +1094,7 @@ proc extract::main {argv} {
     set qmax [expr {$capacitance * $swing}]
     set charge [expr {$charge_fraction * $qmax}]
 
-    set order {p0 p1 p2 p3 n0 n1 n2 n3}
+    set order [dict get $design order]
     set nodes [llength $order]
     check_symmetry $vectors $start $period $order
 

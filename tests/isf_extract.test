@@ -55,6 +55,10 @@ test element-spaces {spaces around = and a trailing comment} {
     set body [lindex [dict get $library chrys_delay] 1]
     list [lrange [netlist::element [lindex $body 4]] 0 2] [lindex [netlist::element [lindex $body end]] 1]
 } {{xmln {outn vbp vdd vdd} sky130_fd_pr__pfet_01v8} {outp vss}}
+test ring-order {ring nodes come from the ring's ports, P side first} {
+    design isf_top.spice
+    dict get $extract::design order
+} {p0 p1 p2 p3 n0 n1 n2 n3}
 test flatten-ring {ngspice names of the ring devices in copy a} {
     design isf_top.spice
     set devices [extract::ring_devices a]
