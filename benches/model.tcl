@@ -9,6 +9,8 @@ namespace eval model {
     variable fit_indices {0 2 4 6 8}
     variable compare_indices {1 3 5 7}
     variable wake_index 4
+    # transistor decks that run at once
+    variable decks_at_once 3
     variable i_ref 20e-6
     # waveforms written for each run, in this order after time
     variable columns {clk en iclk filt vctrl vr idd isense}
@@ -111,20 +113,29 @@ cready ready 0 5f
 }
 
 # One run a control, each written out as a waveform file
-proc model::run_lines {controls slow fast directory prefix saves} {
+proc model::run_lines {controls indices slow fast directory prefix saves} {
     set lines {}
-    set index 0
-    foreach control $controls {
+    foreach index $indices {
+        set control [lindex $controls $index]
         lassign [window $control $slow $fast] from to
         lappend lines "alter @vcontrol\[dc\] = $control"
         lappend lines "tran 20p [format %.0fn [expr {$to * 1e9}]]"
         lappend lines "wrdata [file join $directory $prefix$index.txt] $saves"
-        incr index
     }
     return $lines
 }
 
-proc model::write_transistor_deck {path header netlist top chain controls slow fast directory} {
+# Indices of the controls in each of the parallel transistor decks, dealt in turn so that the long runs at the
+# slow end spread over all of them
+proc model::deal {count decks} {
+    set groups [lrepeat $decks {}]
+    for {set index 0} {$index < $count} {incr index} {
+        lset groups [expr {$index % $decks}] [concat [lindex $groups [expr {$index % $decks}]] $index]
+    }
+    return $groups
+}
+
+proc model::write_transistor_deck {path header netlist top chain controls indices slow fast directory} {
     set lines [list "CHRYS transistor runs for the model fit"]
     lappend lines ".include $netlist" ".include $top"
     lappend lines {*}[bench_lines $header]
@@ -142,7 +153,7 @@ proc model::write_transistor_deck {path header netlist top chain controls slow f
     }
     set saves "v(clk) v(en) v(xchip.iclk) v(xchip.filt) v(vctrl) v(xchip.vr) i(vsupply) i(vsense)"
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save $saves"
-    lappend lines {*}[run_lines $controls $slow $fast $directory run $saves]
+    lappend lines {*}[run_lines $controls $indices $slow $fast $directory run $saves]
     lappend lines ".endc" ".end"
     write_file $path [join $lines \n]
 }
@@ -158,7 +169,9 @@ proc model::write_model_deck {path header osdi parameters controls slow fast dir
     lappend lines $card
     set saves "v(clk) v(en) v(vctrl) i(vsupply)"
     lappend lines ".control" "pre_osdi $osdi" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save $saves"
-    lappend lines {*}[run_lines $controls $slow $fast $directory model $saves]
+    set indices {}
+    for {set index 0} {$index < [llength $controls]} {incr index} {lappend indices $index}
+    lappend lines {*}[run_lines $controls $indices $slow $fast $directory model $saves]
     lappend lines ".endc" ".end"
     write_file $path [join $lines \n]
 }
@@ -487,16 +500,33 @@ proc model::worst_error {rows} {
     return $worst
 }
 
-# ngspice runs in the deck's folder, because it leaves bsim4v5.out where it starts.
-proc model::run_ngspice {deck log} {
+# ngspice runs in the deck's folder, because it leaves bsim4v5.out where it starts. The decks run at once,
+# each ngspice on one thread, and every one must finish cleanly.
+proc model::run_ngspice {decks} {
     set here [pwd]
-    cd [file dirname $deck]
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $message"
+    set channels {}
+    foreach deck $decks {
+        cd [file dirname $deck]
+        lappend channels [open |[list ngspice -b $deck 2>@1] r]
+        cd $here
     }
-    check_log $log
+    set failures {}
+    foreach deck $decks channel $channels {
+        set output [read $channel]
+        set log [file rootname $deck].log
+        set handle [open $log w]
+        puts -nonewline $handle $output
+        close $handle
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on $deck: $message"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    foreach deck $decks {
+        check_log [file rootname $deck].log
+    }
 }
 
 proc model::measure_transistors {directory controls slow fast} {
@@ -595,6 +625,7 @@ proc model::main {} {
     global env
     variable root
     variable compare_indices
+    variable decks_at_once
     set started [clock milliseconds]
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
         if {![info exists env($name)]} {
@@ -607,11 +638,17 @@ proc model::main {} {
     set top [file join $root spice chrys.spice]
     set chain [rc_chain [netlist::load [list $env(SIGNOFF_NETLIST) $top]]]
 
-    # transistors, one ngspice run after the other
-    set deck [file join $directory transistors.sp]
-    set log [file join $directory transistors.log]
-    write_transistor_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $top $chain $controls $slow $fast $directory
-    run_ngspice $deck $log
+    # transistors, in three decks at once
+    set decks {}
+    set part 0
+    foreach indices [deal [llength $controls] $decks_at_once] {
+        set deck [file join $directory transistors$part.sp]
+        write_transistor_deck $deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $top $chain $controls $indices \
+            $slow $fast $directory
+        lappend decks $deck
+        incr part
+    }
+    run_ngspice $decks
     set results [measure_transistors $directory $controls $slow $fast]
     set parameters [fit $results]
 
@@ -624,10 +661,9 @@ proc model::main {} {
         error "openvaf wrote no $osdi"
     }
     set deck [file join $directory model.sp]
-    set log [file join $directory model.log]
     set cards [dict map {name value} $parameters {format %.6g $value}]
     write_model_deck $deck $env(SIGNOFF_HEADER) $osdi $cards $controls $slow $fast $directory
-    run_ngspice $deck $log
+    run_ngspice [list $deck]
     set model [measure_model $directory $controls $slow $fast]
 
     # comparison

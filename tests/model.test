@@ -224,4 +224,8 @@ test model-worst-3 {no transistor frequency fails} -body {
     model::worst_error {{0.2 0 100e6}}
 } -returnCodes error -result {no transistor frequency at 0.2 V}
 
+test deal-turns {controls are dealt to the decks in turn, every one once} {
+    list [model::deal 9 3] [model::deal 4 3] [model::deal 2 3]
+} {{{0 3 6} {1 4 7} {2 5 8}} {{0 3} 1 2} {0 1 {}}}
+
 cleanupTests
