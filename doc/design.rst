@@ -6,7 +6,8 @@ CHRYS is a four-stage differential ring whose stages use the symmetric-load dela
 cell and its replica loop, but the control no longer sets the load's gate drive. V(VCTRL), referred to VSS, sets
 a current I_C = V(VCTRL)/R_C through a kit resistor, a low-threshold pass device drawn like one finger of the load
 devices copies that current into the loads, and the replica loop makes each switched stage swing whatever the
-current needs. This page explains the blocks as they are built and simulated today, on the schematic netlists.
+current needs. This page explains the blocks as they are built and simulated today: the ring and the bias drawn
+and extracted, the sequencer routed from its RTL, and the other blocks as schematics.
 
 Blocks
 ------
@@ -50,8 +51,8 @@ L = 0.5 um, and four low-threshold PMOS loads (W = 40 um in ten fingers, L = 0.5
 VBP. The replica that makes VBP is a chrys_delay like the ring's stages. The one that makes REP (chrys_replica)
 is half a stage, device for device: loads of 20 um in five fingers, a pair of 18 um and a tail of 48 um, all at
 L = 0.5 um. Its loads and tail keep the ring's current density and finger width, so it sits at the ring's levels
-on half a stage's current. Every leaf cell is an xschem schematic, and the top level (spice/chrys.spice) is
-hand-written SPICE.
+on half a stage's current. Every analog leaf cell is an xschem schematic, the sequencer is SystemVerilog, and the
+top level (spice/chrys.spice) is hand-written SPICE.
 
 Control law
 -----------
@@ -72,7 +73,9 @@ With the current set, the frequency at a fixed control depends on R_C (about 14%
 capacitance and the load devices through the swing D_int = VDD - VCI, instead of on the load's threshold. The
 span V(VCTRL) = 0.10 to 0.65 V is 6.5 times in current and about 3 times in frequency, enough to hold the slow end
 under 300 MHz at ff and 85 C while the fast end stays above 500 MHz at ss and -40 C. Above the span the pass
-device leaves saturation and the tuning curve folds back, and below it the ring slows and can stop.
+device leaves saturation, and below it the ring slows. A sweep at tt found neither a fold-back up to 1.2 V nor a
+stop down to 0 V (61.5 MHz there), and a jump to about 1.3 GHz at 1.4 V that was not investigated (datasheet,
+"Beyond the span and without IREF").
 
 The loads are low-threshold PMOS at L = 0.5 um. At L = 0.35 um the ring's frequency against load current spread
 so far over the corners that no single gain covered both span ends. The input pair carries most of the node
@@ -300,10 +303,11 @@ runs in ngspice at the other four controls, and its own CLK waveform is measured
 transistors'. model_error is the largest difference of the four. The bench writes the nine controls with both
 frequencies into model.csv in its run folder.
 
-The law's exponent a is 0.69 at tt (model bench, signoff sim at tt). A single exponential is a rough picture of
-the wake: the ring starts up to 45% fast and relaxes in 3 to 7 ns, and at ss_cold about 1% of overshoot follows.
-The frequency is what the model is held to, and its first CLK edge at 0.375 V comes within 0.3 ns of the
-transistors' at tt (a single run).
+The law's exponent a is 0.60 at ff_hot, 0.69 at tt and 0.74 at ss_cold (model bench, CI run of de28788; the
+datasheet lists every parameter). A single exponential is a rough picture of the wake: the fit starts the ring 66
+to 69% fast and relaxes it in 2.9 to 6.6 ns, and at ss_cold about 1% of overshoot follows on the transistors. The
+frequency is what the model is held to, and its first CLK edge at 0.375 V came within 0.3 ns of the transistors'
+at tt (a single run).
 
 Ring layout
 -----------
@@ -406,7 +410,7 @@ The pn bench records its orbit with the bias filter engaged. It finds the rise o
 never rises, and takes the orbit's frequency from periods that start four periods after it. Runs that start from
 an operating point or from the stored orbit hold FILT at VDD from a bench source, because an operating point can
 leave the sequencer's counter in any state. The transients from the stored orbit (the test charge, the bias gains
-and the injections) also leave the sequencer out and hold GATE at VDD. The sequencer holds 269 of the chip's 489
+and the injections) also leave the sequencer out and hold GATE at VDD. The sequencer holds about half of the chip's
 transistors and plays no part in the ring once FILT is high, and without it a copy runs more than twice as fast.
 The .noise run keeps it, because leaving it out moves the bias-line noise (see below).
 
@@ -474,6 +478,156 @@ on VBNR and VBPR, and with it that pair adds none. A header with reltol=1e-3 mov
 (-98.40 and -112.41 dBc/Hz). The bench keeps the sequencer in this run, as before, and sets reltol=1e-4 in it,
 and the cause stays open (doc/failures.rst). The transients need no such setting: with reltol=1e-3 the ring terms
 at tt moved by 0.13 dB at most.
+
+Stage count
+-----------
+
+The rms ISF of a ring falls about as N^-3/2, while at fixed power and frequency each node's charge swing falls
+as N^-2 and its noise current as N^-1, so over 2N nodes a differential ring's phase noise rises about as N (Hajimiri,
+Limotyrakis and Lee, Jitter and phase noise in ring oscillators). A stage must give a gain of 1/cos(pi/N), 2.0 at
+three stages and 1.41 at four. We chose four stages: about 1.2 dB of phase noise against three, a robust
+oscillation at the slow end at ss_cold where the gain is least, and quadrature phases for a later trim loop.
+
+``make stages`` runs the pn bench on rings of three, four and five chrys_delay stages, typed from the ring's
+schematic by isf/stages.tcl with the same crossover and the same dummy loads on every node, with the bias extracted
+and the rest of the circuit as in the CI runs. All three rings run on their schematics, so they share one footing,
+and each finds its own control for 400 MHz.
+
+.. list-table:: ISF of P0 against the stage count, tt, rings on their schematics
+   :header-rows: 1
+
+   * - Stages N
+     - 3
+     - 4
+     - 5
+   * - V(VCTRL) for 400 MHz (V)
+     - 0.1759
+     - 0.2896
+     - 0.4050
+   * - frequency found (MHz)
+     - 399.95
+     - 399.89
+     - 400.06
+   * - c0
+     - 0.041
+     - 0.044
+     - 0.033
+   * - gamma_rms
+     - 0.561
+     - 0.310
+     - 0.245
+   * - gamma_rms against N = 4
+     - 1.81
+     - 1
+     - 0.79
+   * - (4/N)^1.5
+     - 1.54
+     - 1
+     - 0.72
+   * - gamma_rms N^1.5
+     - 2.91
+     - 2.48
+     - 2.73
+   * - ring white, ring flicker at 1 MHz (dBc/Hz)
+     - -97.67, -100.65
+     - -101.36, -104.02
+     - -103.84, -106.56
+   * - supply current (mA)
+     - 2.00
+     - 2.82
+     - 3.99
+
+These runs were made before the sequencer took its present form, with the first routed sequencer and with a copy
+of the extractor that took its node order from the ring's ports, which the extractor itself now does. The ISF and
+the ring terms do not depend on the sequencer (a repeat with the schematic sequencer gave the same figures), but
+the bias-line terms do (see the .noise caveat below), so the table leaves them and the totals out. With 32 samples
+a period, the shifted ISFs of the other nodes are off by up to a sample at N = 3 and 5, where 32 does not divide
+into 2N, and the estimate uses P0 and N0 only, whose half-period shift is exact.
+
+The rms ISF falls with N, a little more slowly than N^-3/2 in both directions (gamma_rms N^1.5 is 2.48 at N = 4 and
+2.7 to 2.9 at the others). The three rings are not at equal power, since each stage's current is a fixed multiple
+of I_C and each needs its own control for 400 MHz, so these runs do not test the rise of phase noise with N at fixed
+power directly. The ring's own terms improve by 2.5 dB from four stages to five for 41% more current.
+
+Phase-noise budget
+------------------
+
+The pn bench prints the estimate at 1 MHz by source at each corner. The ring terms come from the ISF of P0 and N0
+and the stage devices' noise, and the bias-line terms are the FM term from VBNR and VBPR.
+
+.. list-table:: Phase noise at 1 MHz offset from 400 MHz by source, dBc/Hz (pn bench, CI run of de28788)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ring, white
+     - -102.38
+     - -104.42
+     - -99.84
+   * - ring, flicker through c0
+     - -104.55
+     - -106.13
+     - -104.61
+   * - bias lines, white
+     - -95.27
+     - -96.40
+     - -95.64
+   * - bias lines, flicker
+     - -117.71
+     - -121.01
+     - -116.94
+   * - converter and driver (bound, tt only)
+     - -124.7
+     -
+     -
+   * - total estimate
+     - -94.07
+     - -95.37
+     - -93.84
+   * - c0 and gamma_rms of P0
+     - 0.034, 0.362
+     - 0.089, 0.398
+     - -0.023, 0.334
+   * - 1/f^3 corner (kHz)
+     - 16.2
+     - 14.0
+     - 13.5
+
+The bias lines' white noise is the largest term at every corner, 4 to 8 dB above the ring's own white noise. The
+FM gain is 2.3 to 2.5 GHz/V on VBNR and -0.5 to -1.0 GHz/V on VBPR, and the term's split between the filter
+resistors and the amplifiers behind them was not run (see the .noise caveat above). The total keeps 1.8 to 3.4 dB
+to the specification's -92 dBc/Hz and misses the -98 dBc/Hz stretch row.
+
+Delay noise of the converter and driver
+---------------------------------------
+
+The ISF covers the ring alone, so the converter and the driver add their own delay noise after it. We bound it at
+400 MHz and tt with .noise of each stage alone at its switching point (scratch decks of chrys_mirror, chrys_d2s and
+chrys_driver into 100 fF, not kept). The converter's cross-coupled pair gives it hysteresis, so it never rests at
+mid-rail: its noise was taken at the crossing (inputs equal) and referred to its differential input, and its input
+slope (1.62 V/ns) and common mode (1.393 V) come from the schematic ring's orbit, which is slower than the extracted
+ring's (1.76 V/ns), so the bound errs high. Each of the 15 inverting stages after it was held with its output at
+VDD/2 by its input, found by bisection. Each stage's output noise density over its output slew gives a timing
+jitter density, and the stages add in power.
+
+.. list-table:: Delay noise at 1 MHz offset from 400 MHz, tt
+   :header-rows: 1
+
+   * - Part
+     - L(1 MHz) (dBc/Hz)
+   * - every stage, output noise over output slew, flicker included
+     - -125.3
+   * - white noise folded by sampling at 400 MHz (1 MHz to 10 GHz)
+     - -133.9
+   * - bound, both added
+     - -124.7
+   * - converter alone (largest single part)
+     - -126.4
+
+The bound lies about 28 dB below the ring's estimate, so it moves the total by less than 0.01 dB. At 1 MHz the
+converter's input noise is 48 nV/rtHz, mostly flicker, against 11 nV/rtHz at 100 MHz.
 
 Bias layout
 -----------

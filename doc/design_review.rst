@@ -68,8 +68,10 @@ First review
      - Through a supply ramp with EN high nothing clears the counter, and the first CLK edge can fall inside a
        flop's recovery time.
      - risks logic_reset
-     - EN held low while VDD ramps, clear released through two flops on CLK
-     - not covered yet: the ready counter is not built
+     - EN held low while VDD ramps (datasheet), clear released through two flops on ICLK, and a supply detector
+       that holds the clear while VDD is low (DR17)
+     - logic bench: Icarus testbench and reset test on the RTL and the routed netlist, unknown flops at power-up
+       included
    * - DR10 CI time
      - 129 injection runs at about 10 s each make 16 to 22 minutes of phase noise a corner.
      - risks the CI time

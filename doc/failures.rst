@@ -528,3 +528,26 @@ read 1.135 ns at ff_hot, so the stop row would measure the wake as well.
 **Top bench voided at tt by the later GATE.** The period step across FILT took eight CLK periods before FILT, and
 with GATE at ICLK edge 8 and FILT at edge 16 there are only seven, so ngspice stopped on a negative index. The step
 now counts the ungated clock ICLK, which has run since the ring started.
+
+**Model bench and its fault in CI.** The model bench first ran its nine transistor runs one after another, about
+13 minutes a corner on a loaded machine, and the planted R_C fault reruns it at every corner. In the CI run of
+6fd29c6 the fault alone took 21 minutes, and the whole run 51 minutes. The bench now deals its controls to three
+decks that run at once, each ngspice on one thread (4 min 7 s at tt on an idle machine, against 8 min 39 s).
+That fault drew R_C at half its width, which left the slow end near 80 MHz at ss_cold, where FILT rose at 206.9 ns,
+inside the bench's window. The bench then stopped with an error, which is no catch. The planted slip is now R_C
+drawn 25% long, which the model bench measures at every corner and which takes the model's fast end to 468.0 MHz
+at ss_cold (517.1 at tt, single runs on a patched copy).
+
+**Routed sequencer without a schematic.** With the schematic sequencer gone, every row that signoff also holds on
+the schematic stopped with "there is no file build/xschem/chrys_seq.spice". The routed netlist now stands for the
+sequencer's schematic too (signoff/chrys.toml).
+
+**CI over its 30-minute aim.** The CI run of de28788 took 2894 s, against 1198 s before the model, the logic and
+the flow came in. Its spec check took 1936 s against 1599 s in the run of 6fd29c6, where the model bench still ran
+its decks one after another: with three decks at once the spec check's processes outnumber the cores, and every
+bench stretches. The faults took 845 s, most of it the R_C fault, which reruns the model bench at each corner, and
+the last 14 minutes of the run shared the cores with a release run of the same commit. One model bench at tt took
+10 min 55 s of CPU time on an idle machine (signoff sim), so each pass over the three corners costs about half an
+hour of CPU. The next step is to cut the model bench's transistor time (its slow end needs 260 ns of the whole
+circuit, because the bias settles in up to 158 ns there), which the faster wake of the next design change also
+shortens.
