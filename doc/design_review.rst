@@ -76,7 +76,7 @@ First review
      - 129 injection runs at about 10 s each make 16 to 22 minutes of phase noise a corner.
      - risks the CI time
      - injections from a stored orbit, 40 runs, faults aimed at short benches
-     - the pn bench takes about six minutes a corner in CI; the whole .ci/run took 781 s at the first cut and
+     - the pn bench took 6 to 11 minutes a corner in the last CI runs; the whole .ci/run took 781 s at the first cut and
        2894 s in the CI run of de28788, with the model bench and its fault (doc/failures.rst)
    * - DR11 missing lines in the power and off budgets
      - Each replica carries a full tail, the dummy converter loads cost three converter currents, and the
