@@ -16,14 +16,20 @@ namespace eval model {
     variable columns {clk en iclk filt vctrl vr idd isense}
 }
 
-# Span ends from the .param line of the span bench, the one place they are set
-proc model::span_ends {path} {
+# Whole text of a file, or an error that names what was missing
+proc model::read_text {path missing} {
     if {![file exists $path]} {
-        error "no span bench at $path"
+        error "$missing $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Span ends from the .param line of the span bench, the one place they are set
+proc model::span_ends {path} {
+    set text [read_text $path "no span bench at"]
     if {![regexp -line -nocase {^\.param\s+vslow\s*=\s*([0-9.eE+-]+)\s+vfast\s*=\s*([0-9.eE+-]+)\s*$} $text -> slow fast]} {
         error "no \".param vslow=... vfast=...\" line in $path"
     }
@@ -184,12 +190,7 @@ proc model::write_file {path text} {
 
 # An ngspice log that reports an error voids the runs, whatever the exit code says.
 proc model::check_log {path} {
-    if {![file exists $path]} {
-        error "no ngspice log at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "no ngspice log at"]
     if {[regexp -line -nocase {^\s*(error\M.*)$} $text -> line]} {
         error "ngspice reports \"$line\" in $path"
     }
@@ -200,12 +201,7 @@ proc model::check_log {path} {
 
 # wrdata file as a dict of columns: time and then the names given, in order
 proc model::read_waveform {path names} {
-    if {![file exists $path]} {
-        error "no waveform file $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [read_text $path "no waveform file"]] \n]
     set width [expr {[llength $names] + 1}]
     set header [lindex $lines 0]
     if {[llength $header] != $width || [lindex $header 0] ne "time"} {
