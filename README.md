@@ -45,9 +45,10 @@ signoff labels these rows "on the schematic". Corners are tt (1.80 V, 27 C), ss_
 C) and ff_hot (1.98 V, 85 C, low R and C).
 
 The figures below come from the CI run of commit de28788 (`.ci/run` on a clean clone, 2026-12-25, 2894 s on
-eight cores, of which the last 14 minutes shared the cores with a release run of the same commit, ending SIGNOFF OPEN for chrys with every miss on signoff/pending, and SIGNOFF PASS for chrys_ring and
-chrys_bias, their DRC, LVS, pex and rows and the ring's layout fault included). Rows that are not met stand in
-signoff/pending.
+eight cores, the last 14 minutes of them shared with a release run of the same commit). It ended SIGNOFF OPEN for
+chrys with every miss on signoff/pending, and SIGNOFF PASS for chrys_ring and chrys_bias, their DRC, LVS, pex and
+rows and the ring's layout fault included. The run takes longer than the 30 minutes we aim at (doc/failures.rst).
+Rows that are not met stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
