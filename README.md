@@ -127,6 +127,11 @@ make ramp       # outside CI: a 100 us supply ramp with EN high
 signoff/pending holds a 2 us ramp's figures. `make stages` and `make plots` feed doc/design.rst and
 doc/datasheet.rst, which name the runs they used.
 
+`signoff run signoff/chrys.toml --release` ran once on a clean clone of de28788 (2026-12-26, started during the
+CI run above). It ended SIGNOFF FAIL: the spec check passed 35 of 38 items (2205 s) and failed settle, settle_slow
+and settle_fast, which a release does not excuse, and the faults passed 3 of 3 (433 s). No release is cut while
+those rows stand open.
+
 `make check` is the test command, and `.ci/run` runs it after installing what it needs.
 
 ## Sign-off
