@@ -33,11 +33,17 @@ proc routed::tokens {text} {
     return $tokens
 }
 
+# whole text of a file
+proc routed::read_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 # module name, its ports, its instances (name cell {pin net ...}) and its assigns
 proc routed::read_verilog {path} {
-    set file [open $path]
-    set tokens [tokens [read $file]]
-    close $file
+    set tokens [tokens [read_text $path]]
 
     set start [lsearch -exact $tokens module]
     set end [lsearch -exact $tokens endmodule]
@@ -107,9 +113,7 @@ proc routed::read_verilog {path} {
 
 # the pins of every .subckt in a SPICE file
 proc routed::read_subckts {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [read_text $path]
     regsub -all {\n\+} $text { } text
     set subckts {}
     foreach line [split $text \n] {
@@ -127,9 +131,7 @@ proc routed::read_subckts {path} {
 
 # the text of every .subckt in a SPICE file, from its .subckt line to its .ends
 proc routed::read_subckt_texts {path} {
-    set file [open $path]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [read_text $path] \n]
     set texts {}
     set name {}
     foreach line $lines {
@@ -150,9 +152,7 @@ proc routed::read_subckt_texts {path} {
 
 # total capacitance to ground of each net in farads, coupling taken as to ground
 proc routed::read_spef {path} {
-    set file [open $path]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [read_text $path] \n]
 
     set names {}
     set unit {}
@@ -313,9 +313,7 @@ proc routed::read_spice {path {depth 0}} {
     if {$depth > 4} {
         error "$path: includes nest too deep"
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [read_text $path]
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
