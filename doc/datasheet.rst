@@ -41,7 +41,8 @@ Ports
      - rail-to-rail clock into 100 fF, low while EN is low, whole pulses only
    * - READY
      - output
-     - high once the filter is engaged and the period has settled, cleared at once by EN low
+     - high once the filter is engaged and the period has settled, when EN rises with VDD in range; cleared at once
+       by EN low
 
 Operating conditions
 --------------------
@@ -63,7 +64,9 @@ Operating conditions
      - 100 fF
 
 The corners of the runs are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
-85 C, low R and C). The frequency rows hold at both temperature ends of each corner.
+85 C, low R and C), so they pair ss with 1.62 V and ff with 1.98 V. The frequency rows hold at both temperature ends
+of each corner. The fast end falls as the supply rises, so at ss and 85 C it is lower at 1.98 V than the table's
+minimum.
 
 Operation
 ---------
@@ -272,7 +275,8 @@ EN), the ring never starts, CLK, GATE, FILT and READY stay low, and the supply d
 
 A slow supply ramp with EN high has been run only as a 2 us ramp at tt: GATE, FILT and READY rose at 1.415, 1.436
 and 1.473 V, and at READY the period was 1.67% off its settled value while VDD was still rising. A 100 us ramp
-(``make ramp``) has not been run, so READY is not specified for a ramp slower than 2 us with EN high.
+(``make ramp``) has not been run. With EN high while VDD ramps, READY can rise before the period has settled, on
+ramps faster than 2 us too, so READY holds only when EN rises after VDD is within its range.
 
 Model
 -----

@@ -33,7 +33,7 @@ doc/failures.rst keeps each failure met on the way.
 | IREF | input | 20 uA into the pin from the bench reference, which stays on when EN is low |
 | VCTRL | input | control voltage referred to VSS, 0.10 to 0.65 V at every corner and supply; draws no DC current |
 | CLK | output | rail-to-rail clock into 100 fF, low when EN is low, whole pulses only |
-| READY | output | high once the filter is engaged and the period has settled, cleared by EN low |
+| READY | output | high once the filter is engaged and the period has settled, when EN rises with VDD in range; cleared by EN low |
 
 ## Results
 
@@ -80,22 +80,26 @@ to the same limits:
 | phase margin of the V-to-I loop, worst (deg) | at least 50 | 62.7 | 66.7 | 61.1 |
 | settling at the slow / fast span end (ns) | at most 40 | 130.3 / 42.2 | 158.1 / 56.9 | 114.3 / 35.6 |
 | duty at the slow / fast span end (%) | 45 to 55 | 51.3 / 51.3 | 51.3 / 52.7 | 49.5 / 49.7 |
-| largest excursion past a rail from EN (mV) | at most 300 | 159 | 154 | 161 |
+| largest excursion past a rail from EN on the probed nets (mV) | at most 300 | 159 | 154 | 161 |
 | READY after the last period outside 1% (ns) | at least 0 | 56.1 | 56.9 | 45.7 |
 | last CLK high pulse when EN falls (ns) | at least 1.125 | 1.275 | 1.305 | 1.206 |
 | shortest CLK high / low phase after EN (ns) | at least 1.125 | 1.275 / 1.220 | 1.304 / 1.208 | 1.140 / 1.181 |
 | model frequency at the slow / fast span end (MHz) | at most 300 / at least 500 | 166.2 / 599.5 | 138.3 / 548.9 | 226.6 / 668.9 |
+
+The inner node of the bias's bypass NAND is not probed. When FILT rises it goes further past VDD than this row
+allows, at every corner, so the two NAND devices briefly hold more than the supply.
 
 The planted faults were all caught in that run: the OTA's inputs swapped (freq_fast), R_C drawn 25% long in the
 schematic and the layout (the model's fast end), the sequencer's counter preset one count high (the logic bench),
 and a swapped pair in the ring's layout (LVS).
 
 The control span is V(VCTRL) = 0.10 to 0.65 V, referred to VSS, at every corner and supply. On the drawn circuit
-the fast end at ss and 85 C keeps 2.5% over its limit, because the ring's nodes carry 32 to 33 fF of wiring where
-the schematic estimated 10 fF. The settle rows stay open, because the bias takes about 20 ns to wake from cold
-after EN and settles slowly at ss_cold, ff_hot and the span ends (doc/failures.rst). Three attempts are recorded
-there, and the design change that answers it (a follower V-to-I converter and VBN brought up at EN) is the next
-piece of work. The phase noise is an estimate from the ISF and .noise, because ngspice has no periodic noise
+the fast end at ss, 85 C and 1.62 V keeps 2.5% over its limit, because the ring's nodes carry 32 to 33 fF of wiring
+where the schematic estimated 10 fF. The fast end falls as the supply rises, so at ss and 85 C its margin is
+smallest at 1.98 V, where it is much thinner. The settle rows stay open, because the bias takes about 20 ns to wake
+from cold after EN and settles slowly at ss_cold, ff_hot and the span ends (doc/failures.rst). Three attempts are
+recorded there, and the design change that answers it (a follower V-to-I converter and VBN brought up at EN) is the
+next piece of work. The phase noise is an estimate from the ISF and .noise, because ngspice has no periodic noise
 analysis. A low-threshold or native device counts as blocking when more than 0.1 V stands between its drain and
 source with EN low. The locked row says half the supply, and we hold the design to the stricter rule because a
 low-threshold pass device with about 0.2 V across it leaks into its resistor.
