@@ -238,8 +238,9 @@ before the new circuit was built.
        rise during a 1 us ramp at ff_hot.
      - blocks startup (ramp case)
      - supply-level detector of standard-threshold devices in the sequencer, enabled only while EN is high
-     - startup bench's ramp case at every corner; the 100 us ramp is not run yet (signoff/pending)
+     - startup bench's ramp case at every corner; the 100 us ramp (``make ramp``) has not been run
 
 DR16 is only partly met. At ss, 1.62 V, -40 C and the fast end the OTA's common source sits at 29 mV, so its
 tails are in triode there (span bench, ss_cold). The loop still holds REP within 15 mV of VCI at that point, but
-the OTA's gain is low there and the row is listed in signoff/pending until the pair is widened.
+the OTA's gain is low there. No row of the specification fails on it, so it is not on signoff/pending, and it
+stays open here and in doc/failures.rst until the pair is widened.

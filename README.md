@@ -127,8 +127,9 @@ make ramp       # outside CI: a 100 us supply ramp with EN high
 ```
 
 `make mismatch` took 88 minutes on eight cores on the circuit of b42c7d2 (mean duty 51.02%, standard deviation
-0.94%). `make ramp` (a 100 us supply ramp, about 2M time steps of at most 50 ps) has not been run, and
-signoff/pending holds a 2 us ramp's figures. `make stages` and `make plots` feed doc/design.rst and
+0.94%). `make ramp` (a 100 us supply ramp with EN high) has not been run, because it needs about 2M time
+steps of at most 50 ps. A 2 us ramp took 333 s of core time, and steps of up to 1 ns moved the settled frequency
+1.3%. doc/datasheet.rst gives that 2 us ramp's figures. `make stages` and `make plots` feed doc/design.rst and
 doc/datasheet.rst, which name the runs they used.
 
 `signoff run signoff/chrys.toml --release` ran once on a clean clone of de28788 (2026-12-26, started during the
