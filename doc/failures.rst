@@ -551,3 +551,10 @@ the last 14 minutes of the run shared the cores with a release run of the same c
 hour of CPU. The next step is to cut the model bench's transistor time (its slow end needs 260 ns of the whole
 circuit, because the bias settles in up to 158 ns there), which the faster wake of the next design change also
 shortens.
+
+**Model bench timed out in CI.** In the CI run of 457ba9e the model bench had not finished at tt and ss_cold
+after its 20 minutes, so the model rows gave no value and the R_C fault could catch nothing. At ff_hot it took
+19.8 minutes, and the pn bench up to 18 minutes. The same bench alone at tt took 6 min 52 s and 18 min 54 s of CPU
+time (signoff sim, idle machine), against 10 min 55 s of CPU for de28788 on the machine of that run, so the
+budget had no margin. Both benches now have 40 minutes. Cutting the model bench's transistor time remains the real
+fix (above).
